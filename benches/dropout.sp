@@ -1,0 +1,25 @@
+* dawn_rail dropout: VIN - VOUT where VOUT falls 1% below its value at VIN 3.3 V, 5 mA
+.include ../spice/dawn_rail.spice
+.param vdd=3.3 iload=5m
+
+vin vin 0 {vdd}
+vref vref_src 0 1.2
+rref vref_src vref 10k
+xdut vin vref vout 0 dawn_rail
+
+* load
+vbench bench 0 5
+iset bench nload {iload/50}
+xmload1 nload nload 0 0 sg13_hv_nmos w=10u l=1u ng=1
+xmload2 vout nload 0 0 sg13_hv_nmos w=500u l=1u ng=50
+
+.control
+save vin vout
+dc vin 3.3 1.7 -2m
+let vout_top = v(vout)[0]
+let vout_limit = 0.99*vout_top
+meas dc vin_drop find v(vin) when v(vout)=vout_limit fall=1
+let headroom = (vin_drop - vout_limit)*1e3
+echo "dropout_mv = $&headroom"
+.endc
+.end

@@ -1,0 +1,22 @@
+* dawn_rail lowvin: VOUT at the corner's VIN and 5 mA
+.include ../spice/dawn_rail.spice
+.param vdd=2.2 iload=5m
+
+vin vin 0 {vdd}
+vref vref_src 0 1.2
+rref vref_src vref 10k
+xdut vin vref vout 0 dawn_rail
+
+* load
+vbench bench 0 5
+iset bench nload {iload/50}
+xmload1 nload nload 0 0 sg13_hv_nmos w=10u l=1u ng=1
+xmload2 vout nload 0 0 sg13_hv_nmos w=500u l=1u ng=50
+
+.control
+save vout
+op
+let vout_v = v(vout)
+echo "vout = $&vout_v"
+.endc
+.end

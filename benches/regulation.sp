@@ -1,0 +1,24 @@
+* dawn_rail regulation: VOUT over VIN 2.5 to 3.6 V at no load and 5 mA
+.include ../spice/dawn_rail.spice
+.param vdd=3.3
+
+vin vin 0 {vdd}
+vref vref_src 0 1.2
+rref vref_src vref 10k
+xdut vin vref vout 0 dawn_rail
+
+* load, 0 and 5 mA from the second sweep (iset 0 and 100 uA)
+vbench bench 0 5
+iset bench nload 0
+xmload1 nload nload 0 0 sg13_hv_nmos w=10u l=1u ng=1
+xmload2 vout nload 0 0 sg13_hv_nmos w=500u l=1u ng=50
+
+.control
+save vout
+dc vin 2.5 3.6 10m iset 0 100u 100u
+let high = vecmax(v(vout))
+let low = vecmin(v(vout))
+echo "vout_max = $&high"
+echo "vout_min = $&low"
+.endc
+.end

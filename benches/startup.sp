@@ -1,0 +1,34 @@
+* dawn_rail startup: VIN ramps from 0 to 3.3 V in 10 us with VREF already up
+.include ../spice/dawn_rail.spice
+.param iload=5m tvref=0
+
+* The ramp ends at 3.3 V at every corner, so vdd is not used here.
+vin vin 0 pwl(0 0 10u 3.3)
+
+* VREF is up at the operating point, or rises at tvref when tvref is positive
+.param vref_start={tvref > 0 ? 0 : 1.2}
+.param vref_edge={max(tvref, 1n)}
+vref vref_src 0 pwl(0 {vref_start} {vref_edge} {vref_start} {vref_edge + 1u} 1.2)
+rref vref_src vref 10k
+xdut vin vref vout 0 dawn_rail
+
+* load
+vbench bench 0 5
+iset bench nload {iload/50}
+xmload1 nload nload 0 0 sg13_hv_nmos w=10u l=1u ng=1
+xmload2 vout nload 0 0 sg13_hv_nmos w=500u l=1u ng=50
+
+.control
+save vout
+* The run starts from the operating point at VIN = 0, so the reference filter is charged.
+tran 10n 100u 0 50n
+
+let vfin = v(vout)[length(v(vout)) - 1]
+let outside = abs(v(vout) - vfin) gt 0.01*vfin
+let settle = vecmax(time*outside)*1e6
+let peak = vecmax(v(vout))
+let overshoot = (peak - vfin)/vfin*100
+echo "settle_us = $&settle"
+echo "overshoot_pct = $&overshoot"
+.endc
+.end

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second review of the plan added one more case. The table keeps every case that held, the fix that the design took, and the bench or row that now watches it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PSRR at 100 kHz, slow corner, VIN 2.5 and 3.6 V. The loop gain at 100 kHz was taken as Gm1/(2π·Cc·f) without the divider's β of 2/3, so the loop really crossed near 0.9 MHz and gave about 18 dB against 20 dB.
+     - high
+     - The loop is sized from the crossover β·Gm1/(2π·Cc) that the FB probe sees. Gm1 is about 115 uS (10 uA tail) and Cc 7.4 pF.
+     - Row psrr_100k at every corner. The loop bench prints crossover_hz.
+   * - R2
+     - A 20/2 um pair at 2.5 uA a side sits near an inversion coefficient of 0.7, so Gm1 came out near 50 uS. With the bias unit device at another inversion level Gm1 also drifts with mobility and temperature.
+     - high
+     - Pair of 100/2 um at 5 uA a side, weak inversion (gm/Id near 23 /V). The bias unit device (50/2 um at 2.5 uA) runs at the same current density, so Gm1 follows 1/R_B.
+     - The loop bench prints gm1_us at every corner.
+   * - R3
+     - Start-up overshoot with VREF up before VIN. C_f is already charged at the operating point, the gate waits at its floor and VOUT overshoots by 26 to 31% when FB crosses VREF.
+     - high
+     - An hv NMOS (1/0.6 um) across C_f is held on by the bias start-up node from VIN near 1 V until the reference runs. A diode under the start-up injection device lifts its threshold above that of the switch, so C_f is discharged before the bias runs. The startup bench starts from the operating point at VIN = 0 with VREF up.
+     - Rows startup_settle and startup_overshoot at every corner and both loads, and the project rows on a late VREF (tvref = 30 us).
+   * - R4
+     - An ideal current sink on VOUT pulls the output near -100 V while VIN is low, and the dropout sweep has no solution below about 1.65 V.
+     - high
+     - Every bench loads VOUT with an hv NMOS sink mirrored 1:50 from a bench current, which falls into triode instead. The dropout sweep stops at 1.7 V.
+     - Every bench, seen in the startup and dropout runs at 5 mA.
+   * - R5
+     - The overshoot taken as the peak during the ramp reads -20% on a clean start, and the ground current taken from i(VIN) reads negative. signoff fails a figure that meets a lone maximum only by being negative.
+     - high
+     - Overshoot is the peak over the whole run above VOUT at 100 us, so a clean start reads zero. Ground current is printed as -i(VIN).
+     - Rows startup_overshoot and ground_current.
+   * - R6
+     - A shorted Rz as the planted fault. The zero moves to the right half-plane near 45 MHz and the margin only falls from about 70 to 65 degrees, so no row catches it.
+     - high
+     - The planted fault is cc_to_vss instead, Cc's output plate wired to vss, which removes the pole splitting.
+     - Fault cc_to_vss, which must fail phase_margin.
+   * - R7
+     - Half the pass array as the planted fault still drops out inside 300 mV, and no row holds a dropout figure of the model.
+     - high
+     - The planted fault is a tenth of the fingers, with a project row model_dropout on the model's own figure.
+     - Fault pass_tenth and row model_dropout, both listed as not built yet (the model comes later).
+   * - R8
+     - Raising Gm1 makes Gm1/Cc < gm2/C2 bind at the fast corner with no load at a 90 uA bleed.
+     - medium
+     - Bleed of about 105 uA (5.7 kOhm units). See also S1.
+     - Project row gm_ratio at 0 mA, every corner.
+   * - R9
+     - The divider-ratio term of the error budget is nearer 3.6 mV than 2 mV for 2 um wide rppd units.
+     - medium
+     - Budget 4 mV. The total stays near 18 mV against 36 mV.
+     - Rows vout_high and vout_low (40 samples, 3 sigma).
+   * - S1
+     - Fast corner, 85 C, no load. The pass device at 100 uA is near moderate inversion, so gm2 is about 1.7 mS, not 2.7 mS, and Gm1·C2/(Cc·gm2) comes out above 1 while the margin still reads about 50 degrees. The first sizing (600/0.5 um pass device, 100 uA bleed, 11 uA tail) gave 1.16 in simulation.
+     - medium
+     - The pass device is 800/0.4 um, the bleed about 105 uA and the tail 10 uA. The signoff run now reads 0.89 at the fast corner and 0.59 at the slow one.
+     - Project row gm_ratio (at most 1, at 0 mA, every corner) on the loop bench.

@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# Tools and kit that every make target needs
+
+kit=${KIT:-ihp-sg13g2}
+status=0
+
+for tool in ngspice xschem signoff python3 make; do
+  if ! command -v "$tool" >/dev/null 2>&1; then
+    echo "error: $tool not found on PATH" >&2
+    status=1
+  fi
+done
+
+if [ -z "${PDK_ROOT:-}" ]; then
+  echo "error: PDK_ROOT is not set (it must hold the kit $kit)" >&2
+  exit 1
+fi
+
+kit_dir=$PDK_ROOT/$kit
+if [ ! -d "$kit_dir" ]; then
+  echo "error: kit $kit not found under $PDK_ROOT (set PDK_ROOT, or KIT=ihp-sg13g2)" >&2
+  exit 1
+fi
+if [ ! -d "$kit_dir/libs.tech/ngspice" ]; then
+  echo "error: kit $kit has no libs.tech/ngspice under $kit_dir" >&2
+  status=1
+fi
+if [ ! -f "$kit_dir/libs.tech/xschem/xschemrc" ]; then
+  echo "error: kit $kit has no libs.tech/xschem/xschemrc under $kit_dir" >&2
+  status=1
+fi
+
+exit $status

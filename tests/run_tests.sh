@@ -1,0 +1,74 @@
+#!/usr/bin/env bash
+# Project tests: every function named test_* is one test
+set -uo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+log=$(mktemp)
+trap 'rm -f "$log"' EXIT
+
+# A make that runs this script passes its jobserver and flags on, and the makes below must not see them.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
+need() {
+  local tool
+  for tool in "$@"; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "prerequisite $tool not found on PATH"; return 1; }
+  done
+}
+
+# unknown kit
+test_unknown_kit() {
+  need make || return 1
+  [ -n "${PDK_ROOT:-}" ] || { echo "prerequisite PDK_ROOT is not set"; return 1; }
+
+  local output status
+  output=$(make -C "$root" --no-print-directory netlist KIT=nokit 2>&1)
+  status=$?
+  echo "$output"
+
+  [ "$status" -ne 0 ] || { echo "make netlist KIT=nokit exited 0"; return 1; }
+  grep -qxF "error: kit nokit not found under $PDK_ROOT (set PDK_ROOT, or KIT=ihp-sg13g2)" <<<"$output" \
+    || { echo "no kit message"; return 1; }
+  if grep -q 'xschem -n' <<<"$output"; then
+    echo "xschem ran before the kit check stopped make"
+    return 1
+  fi
+}
+
+# schematics match their generator
+test_schematics_generated() {
+  need python3 || return 1
+  local scratch
+  scratch=$(mktemp -d)
+  python3 "$root/cells/draw/place_cells.py" "$scratch" || { rm -rf "$scratch"; return 1; }
+  local cell status=0
+  for cell in "$scratch"/*.sch; do
+    diff -u "$root/cells/$(basename "$cell")" "$cell" || status=1
+  done
+  [ "$(ls "$scratch"/*.sch | wc -l)" -eq "$(ls "$root"/cells/*.sch | wc -l)" ] || { echo "cells/ and the generator differ in cell count"; status=1; }
+  rm -rf "$scratch"
+  return $status
+}
+
+# run all
+passed=0
+failed=0
+tests=$(compgen -A function test_)
+if [ -z "$tests" ]; then
+  echo "FAIL no tests found"
+  failed=1
+fi
+
+for name in $tests; do
+  if "$name" >"$log" 2>&1; then
+    echo "ok   ${name#test_}"
+    passed=$((passed + 1))
+  else
+    echo "FAIL ${name#test_}"
+    sed 's/^/    /' "$log"
+    failed=$((failed + 1))
+  fi
+done
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
