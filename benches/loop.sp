@@ -35,6 +35,7 @@ let phase_deg = 180/pi*cph(loopgain)
 let omega = 2*pi*real(frequency)
 let cc_f = -1/(omega*imag(v(comp_in)/(-i(vcomp))))
 let c2_f = -1/(omega*imag(v(cout_in)/(-i(vcout))))
+let rz_f = real(v(comp_in)/(-i(vcomp)))
 
 * A positive loop gain starts near 0 degrees. Anything else is a sign or probe fault.
 let phase_low = phase_deg[0]
@@ -46,17 +47,21 @@ meas ac f_cross when gain_db=0 fall=1
 meas ac phase_cross find phase_deg at=f_cross
 meas ac cc find cc_f at=1e3
 meas ac c2 find c2_f at=1e3
+meas ac rz find rz_f at=1e3
 
 let pm = 180 + phase_cross
 let dc_gain = gain_db[0]
 let ratio = gm1*c2/(cc*gm2)
 let gm1_micro = gm1*1e6
 let gm2_milli = gm2*1e3
+let rz_gm2 = rz*gm2
 echo "pm_deg = $&pm"
 echo "crossover_hz = $&f_cross"
 echo "dc_gain_db = $&dc_gain"
 echo "gm_ratio = $&ratio"
 echo "gm1_us = $&gm1_micro"
 echo "gm2_ms = $&gm2_milli"
+echo "rz_ohm = $&rz"
+echo "rz_gm2 = $&rz_gm2"
 .endc
 .end

@@ -46,9 +46,13 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | model_icarus | at most 3 mV | not measured | | model not built |
 | model_verilator | at most 3 mV | not measured | | model not built |
 | gm_ratio (project) | at most 1 | 0.891 | fast, 0 mA | schematic |
+| rz_gm2 (project) | at least 1 | 5.02 | fast, 0 mA | schematic |
+| rppd_noise (project) | 0.95 to 1.05 | 1.0001 | slow | kit model alone |
 | startup_late_vref_overshoot (project) | at most 5% | 0.0% | every corner | schematic |
 
-The project rows hold Gm1·C2/(Cc·gm2) below 1 at no load, and a clean start when VREF arrives 30 us after the VIN ramp begins. What is still open is listed in signoff/pending, which CI prints.
+The project rows hold Gm1·C2/(Cc·gm2) below 1 and Rz above 1/gm2 at no load, check that the rppd model makes its thermal noise (so that the noise bench can be trusted), and ask for a clean start when VREF arrives 30 us after the VIN ramp begins. What is still open is listed in signoff/pending, which CI prints.
+
+The bench load is an hv NMOS sink mirrored 1:50 from a bench current, never an ideal sink, because an ideal sink would pull VOUT far below ground while VIN is low. Its output sits at VOUT while its input sits near 0.8 V, so at the 5 mA setting it sinks about 5.17 mA, and the 5 mA rows are run slightly above their load.
 
 ## Use
 
