@@ -27,6 +27,8 @@ xcout cout_in 0 ldo_cout
 .control
 save fb_div fb_amp comp_in cout_in vcomp#branch vcout#branch
 ac dec 40 0.1 1g
+* These gm lookups name schematic devices. Once ldo_core is extracted its devices are renumbered,
+* so the lookups must then move to a bench run with --schematic.
 let gm1 = @n.xdut.xcore.xamp.xmfb.nsg13_hv_nmos[gm]
 let gm2 = @n.xdut.xpass.xmp.nsg13_hv_pmos[gm]
 let loopgain = -v(fb_div)/v(fb_amp)

@@ -58,17 +58,8 @@ def ldo_bias():
     s.sub("l5", 860, -100)
 
     # bulks
-    number = 6
-    for dev, lab in ((ma, "vin"), (mb, "vss"), (ms, "vss"), (md, "vss"), (m3, "vin"), (m1, "vss")):
-        x, y = dev["B"]
-        s.wire((x, y), (x + 60, y))
-        s.label("l%d" % number, lab, x + 60, y, flip=1)
-        number += 1
-    for dev, lab in ((m4, "vin"), (m2, "vss")):
-        x, y = dev["B"]
-        s.wire((x, y), (x - 60, y))
-        s.label("l%d" % number, lab, x - 60, y)
-        number += 1
+    s.bulks(6, right=((ma, "vin"), (mb, "vss"), (ms, "vss"), (md, "vss"), (m3, "vin"), (m1, "vss")),
+            left=((m4, "vin"), (m2, "vss")))
 
     # rails
     s.wire((40, -400), (660, -400))
@@ -123,17 +114,7 @@ def ldo_erramp():
     s.wire(mt["S"], (320, 40))
 
     # bulks
-    number = 3
-    for dev, lab in ((mp2, "vin"), (mfb, "vss"), (mt, "vss")):
-        x, y = dev["B"]
-        s.wire((x, y), (x + 60, y))
-        s.label("l%d" % number, lab, x + 60, y, flip=1)
-        number += 1
-    for dev, lab in ((mp1, "vin"), (mref, "vss")):
-        x, y = dev["B"]
-        s.wire((x, y), (x - 60, y))
-        s.label("l%d" % number, lab, x - 60, y)
-        number += 1
+    s.bulks(3, right=((mp2, "vin"), (mfb, "vss"), (mt, "vss")), left=((mp1, "vin"), (mref, "vss")))
 
     # rails
     s.wire((80, -400), (420, -400))
@@ -191,9 +172,7 @@ def ldo_reffilt():
     s.wire(msw["D"], (520, -200))
     s.wire(msw["G"], (640, -120))
     s.wire(msw["S"], (520, 0))
-    x, y = msw["B"]
-    s.wire((x, y), (x - 60, y))
-    s.label("l2", "vss", x - 60, y)
+    s.bulks(2, left=((msw, "vss"),))
 
     s.wire((60, 0), (520, 0))
 

@@ -69,6 +69,17 @@ class Sch:
     def sub(self, name, x, y):
         self.inst("sg13g2_pr/sub.sym", x, y, "name=%s lab=sub!" % name)
 
+    def bulks(self, number, right=(), left=()):
+        """Ties each (device, net) bulk pin to a net label 60 units to its right or left. Returns the next label number."""
+        for side, pairs in ((1, right), (-1, left)):
+            for dev, lab in pairs:
+                x, y = dev["B"]
+                end = x + 60 * side
+                self.wire((x, y), (end, y))
+                self.label("l%d" % number, lab, end, y, flip=int(side > 0))
+                number += 1
+        return number
+
     def wire(self, *points):
         for a, b in zip(points, points[1:]):
             assert a[0] == b[0] or a[1] == b[1], (a, b)
