@@ -8,10 +8,8 @@ rref vref_src vref 10k
 xdut vin vref vout 0 dawn_rail
 
 * load, stepped at the mirror input: up at 20 us, down at 60 us
-vbench bench 0 5
 iset bench nload pwl(0 {ilow/50} 20u {ilow/50} 21u {ihigh/50} 60u {ihigh/50} 61u {ilow/50})
-xmload1 nload nload 0 0 sg13_hv_nmos w=10u l=1u ng=1
-xmload2 vout nload 0 0 sg13_hv_nmos w=500u l=1u ng=50
+.include load.inc
 
 .control
 save vout

@@ -12,10 +12,8 @@ xdut vin 0 vref vout fb_div fb_amp ldo_loop
 vprobe fb_amp fb_div dc 0 ac 1
 
 * load
-vbench bench 0 5
 iset bench nload {iload/50}
-xmload1 nload nload 0 0 sg13_hv_nmos w=10u l=1u ng=1
-xmload2 vout nload 0 0 sg13_hv_nmos w=500u l=1u ng=50
+.include load.inc
 
 * Cc and C2 on their own
 * Each is read from the imaginary part of its impedance, so Rz drops out.

@@ -8,10 +8,8 @@ rref vref_src vref 10k
 xdut vin vref vout 0 dawn_rail
 
 * load, 0 and 5 mA from the second sweep (iset 0 and 100 uA)
-vbench bench 0 5
 iset bench nload 0
-xmload1 nload nload 0 0 sg13_hv_nmos w=10u l=1u ng=1
-xmload2 vout nload 0 0 sg13_hv_nmos w=500u l=1u ng=50
+.include load.inc
 
 .control
 save vout

@@ -85,9 +85,8 @@ class Sch:
             assert a[0] == b[0] or a[1] == b[1], (a, b)
             self.wires.append((a, b))
 
-    def text(self, s, x, y, size=0.3, layer=None):
-        p = "layer=%d" % layer if layer is not None else ""
-        self.texts.append("T {%s} %s %s 0 0 %s %s {%s}" % (s, fmt(x), fmt(y), size, size, p))
+    def text(self, s, x, y, size=0.3):
+        self.texts.append("T {%s} %s %s 0 0 %s %s {}" % (s, fmt(x), fmt(y), size, size))
 
     def split(self):
         """split wires at every wire end or pin lying inside them (what autotrim does)"""
