@@ -1,33 +1,43 @@
-* dawn_rail bias_start: reference current after a VIN ramp from zero, against a copy already running
+* dawn_rail bias_start: core VIN current after a VIN ramp from zero, against a core forced on
+.include ../spice/ldo_core.spice
 .param vdd=3.3 tramp=10u
 .csparam tramp={tramp}
 
-* substrate tie, as in the core
-xtap 0 sub! ptap1 r=262.8 w=0.78e-6 l=0.78e-6
+* common terminations
+* fb sits 200 mV above VREF, so the whole tail runs through the mirror's diode side and the gate
+* rests at VIN. Each copy then draws its bias and the tail from VIN, and no gate is left slewing
+* Cc while the reference filter recharges after start-up.
+vref vref_src 0 1.2
+vfb fb 0 1.4
+vout vout 0 1.8
 
-* ramped copy, every node at zero at the operating point
+* ramped copy, every node but the reference input at zero at the operating point
 vramp vin_ramp 0 pwl(0 0 {tramp} {vdd})
-xramp vin_ramp 0 nbias_ramp start_ramp ldo_bias
-vsense_ramp sense_ramp 0 {vdd/2}
-xmcopy_ramp sense_ramp nbias_ramp 0 0 sg13_hv_nmos w=50u l=2u ng=5
+rref_ramp vref_src vref_ramp 10k
+xcore_ramp vin_ramp 0 vref_ramp fb gate_ramp vout ldo_core
 
-* copy running from the operating point
+* forced copy, at VIN from the operating point
 vrun vin_run 0 {vdd}
-xrun vin_run 0 nbias_run start_run ldo_bias
-vsense_run sense_run 0 {vdd/2}
-xmcopy_run sense_run nbias_run 0 0 sg13_hv_nmos w=50u l=2u ng=5
+rref_run vref_src vref_run 10k
+xcore_run vin_run 0 vref_run fb gate_run vout ldo_core
+
+* The guesses sit near the running state at every corner and are released after the operating point.
+.nodeset v(xcore_run.nbias)=0.7 v(xcore_run.pbias)={vdd - 1}
 
 .control
-save vsense_ramp#branch vsense_run#branch start_ramp
+save vramp#branch vrun#branch
 let step = tramp/200
 let stop = 3.1*tramp
-let sample = 3*tramp
+let sample_start = 2.9*tramp
+let sample_end = 3*tramp
 tran $&step $&stop 0 $&step
-meas tran current_ramp find i(vsense_ramp) at=$&sample
-meas tran current_run find i(vsense_run) at=$&sample
-meas tran start_end find v(start_ramp) at=$&sample
+meas tran supply_ramp avg i(vramp) from=$&sample_start to=$&sample_end
+meas tran supply_run avg i(vrun) from=$&sample_start to=$&sample_end
+let current_ramp = -supply_ramp*1e6
+let current_run = -supply_run*1e6
 let ratio = current_ramp/current_run
 echo "start_ratio = $&ratio"
-echo "start_v = $&start_end"
+echo "current_ramp_ua = $&current_ramp"
+echo "current_run_ua = $&current_run"
 .endc
 .end

@@ -4,7 +4,7 @@
 kit=${KIT:-ihp-sg13g2}
 status=0
 
-for tool in ngspice xschem signoff python3 make; do
+for tool in ngspice xschem magic signoff python3 make; do
   if ! command -v "$tool" >/dev/null 2>&1; then
     echo "error: $tool not found on PATH" >&2
     status=1
@@ -27,6 +27,11 @@ if [ ! -d "$kit_dir/libs.tech/ngspice" ]; then
 fi
 if [ ! -f "$kit_dir/libs.tech/xschem/xschemrc" ]; then
   echo "error: kit $kit has no libs.tech/xschem/xschemrc under $kit_dir" >&2
+  status=1
+fi
+
+if ! "${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null; then
+  echo "error: ${PYTHON_EXE:-python3} has no klayout module (set PYTHON_EXE)" >&2
   status=1
 fi
 

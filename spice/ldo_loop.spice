@@ -6,4 +6,7 @@ xcore vin vss vref_in fb_amp gate vout ldo_core
 xpass vin gate vout ldo_pass
 xdiv vout fb_div vss ldo_divider
 xcout vout vss ldo_cout
+
+* substrate tie of the divider's rppd bodies, which the extracted core does not reach
+xtap vss sub! ptap1 r=262.8 w=0.78e-6 l=0.78e-6
 .ends ldo_loop

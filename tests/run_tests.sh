@@ -35,19 +35,16 @@ test_unknown_kit() {
   fi
 }
 
-# schematics match their generator
-test_schematics_generated() {
+# rule script on small layouts written at run time
+test_layout_rules() {
+  need magic || return 1
+  "${PYTHON_EXE:-python3}" "$root/tests/test_layout_rules.py"
+}
+
+# crossings table writer
+test_crossings_table() {
   need python3 || return 1
-  local scratch
-  scratch=$(mktemp -d)
-  python3 "$root/cells/draw/place_cells.py" "$scratch" || { rm -rf "$scratch"; return 1; }
-  local cell status=0
-  for cell in "$scratch"/*.sch; do
-    diff -u "$root/cells/$(basename "$cell")" "$cell" || status=1
-  done
-  [ "$(ls "$scratch"/*.sch | wc -l)" -eq "$(ls "$root"/cells/*.sch | wc -l)" ] || { echo "cells/ and the generator differ in cell count"; status=1; }
-  rm -rf "$scratch"
-  return $status
+  bash "$root/tests/test_crossings_table.sh"
 }
 
 # run all

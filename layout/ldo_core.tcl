@@ -1,0 +1,405 @@
+# ldo_core: drawn core of dawn-rail (bias, error amplifier, Cc with Rz, reference filter)
+#
+# Floorplan, bottom to top: C_f and Cc arrays, the rppd segments above Cc, the NMOS row inside a
+# substrate-tie ring, a channel of Metal4 tracks, and the PMOS row inside an NWell tie ring.
+# NMOS terminals rise to the tracks on Metal3, PMOS terminals drop to them on Metal5, and the nets
+# of the passives drop from the tracks on Metal5. Every vertical is checked against the others
+# before it is painted, so a collision stops the script instead of shorting two nets.
+
+load ldo_core
+select top cell
+edit
+box values 0 0 0 0
+
+# drawing primitives
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc hbar {layer y x1 x2 width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vbar {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# vias from metal $from up to metal $to, centred on x y
+proc stack {x y from to} {
+    for {set m $from} {$m < $to} {incr m} {
+        set half [expr {$m >= 5 ? 1.0 : 0.2}]
+        rect via$m [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        if {$m == 5} { rect metal6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}] }
+    }
+}
+
+# Tie ring on the centre line of the box: 0.5 um of contact, so that the thick-oxide band grown
+# around it stays above its 0.86 um minimum width (the kit's ring procs draw it narrower).
+proc tie_ring {contact diffusion x1 y1 x2 y2} {
+    foreach side [list [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2] [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2]] {
+        lassign $side a b c d
+        box values [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+        paint $contact
+        pushbox
+        box grow c 0.07
+        paint $diffusion
+        popbox
+        box grow c 0.05
+        paint metal1
+    }
+}
+
+proc place {name generator x y args} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::$generator $name {*}$args
+    select cell $name
+    return [box values]
+}
+
+# Instance names must not read as layer names (m1 is metal1 to Magic).
+proc pin {name label} {
+    goto $name/$label
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# vertical registry: layer x y1 y2 net, checked for shorts
+set verticals {}
+proc claim {layer x y1 y2 net} {
+    global verticals
+    set lo [expr {min($y1, $y2)}]
+    set hi [expr {max($y1, $y2)}]
+    foreach v $verticals {
+        lassign $v vlayer vx vlo vhi vnet
+        if {$vlayer ne $layer || $vnet eq $net} continue
+        set clearance [expr {$layer eq "metal3" ? 0.7 : 1.2}]
+        if {abs($vx - $x) < $clearance && $lo < $vhi + 0.6 && $vlo < $hi + 0.6} {
+            error "$layer vertical of $net at x=$x collides with $vnet at x=$vx"
+        }
+    }
+    lappend verticals [list $layer $x $lo $hi $net]
+}
+
+# channel tracks, bottom to top
+set wire 0.5
+set channel_base 0
+set tracks {vss nsd nsrc tail fb vref nbias start pbias d1 gate vin}
+set supplies {vss vin}
+array set track_y {}
+array set track_x {}
+
+proc track_extend {net x} {
+    global track_x
+    lappend track_x($net) $x
+}
+
+# a terminal of the NMOS row rises to its track on Metal3
+proc rise {net x y} {
+    global track_y wire
+    set ty $track_y($net)
+    claim metal3 $x $y $ty $net
+    stack $x $y 2 3
+    vbar metal3 $x $y $ty 0.4
+    stack $x $ty 3 4
+    track_extend $net $x
+}
+
+# a terminal of the PMOS row, or a passive, meets its track on Metal5
+proc drop {net x y {from 2}} {
+    global track_y
+    set ty $track_y($net)
+    claim metal5 $x $y $ty $net
+    stack $x $y $from 5
+    vbar metal5 $x $y $ty 0.8
+    stack $x $ty 4 5
+    track_extend $net $x
+}
+
+# MOS wiring: drains on a Metal2 bar above the middle, sources below, each with a stub
+# past the device edge where the vertical leaves, so that no vertical crosses the gate pads.
+proc mos {name generator x y w l nf drain gate source direction} {
+    set bbox [place $name $generator $x $y w $w l $l nf $nf conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+    lassign $bbox x1 y1 x2 y2
+    set ymid [expr {($y1 + $y2) / 2.0}]
+    if {$nf == 1} {
+        lassign [pin $name D] xd yd
+        lassign [pin $name S] xs ys
+        set pitch [expr {$xs - $xd}]
+    } else {
+        lassign [pin $name D0] xd yd
+        lassign [pin $name S1] xs ys
+        set pitch [expr {$xs - $xd}]
+    }
+    lassign [pin $name G] xg yg
+
+    set dy [expr {$nf == 1 ? 0.0 : ($y2 - $y1) / 5.0}]
+    set ydrain [expr {$ymid + $dy}]
+    set ysource [expr {$ymid - $dy}]
+    set xlast [expr {$xd + $nf * $pitch}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xs [expr {$xd + $i * $pitch}]
+        if {$i % 2 == 0} { stack $xs $ydrain 1 2 } else { stack $xs $ysource 1 2 }
+    }
+    set xdrain [expr {$xd - 0.75}]
+    set xsource [expr {$xlast + 0.75}]
+    set lastsource [expr {$nf % 2 == 1 ? $xlast : $xlast - $pitch}]
+    hbar metal2 $ydrain $xdrain [expr {$nf == 1 ? $xd : $xlast - ($nf % 2) * $pitch}] 0.4
+    hbar metal2 $ysource [expr {$xd + $pitch}] $xsource 0.4
+    stack $xg $yg 1 2
+
+    if {$direction eq "up"} {
+        rise $drain $xdrain $ydrain
+        rise $source $xsource $ysource
+        rise $gate $xg $yg
+    } else {
+        drop $drain $xdrain $ydrain
+        drop $source $xsource $ysource
+        drop $gate $xg $yg
+    }
+    return $bbox
+}
+
+# passives
+# A cmim unit stops at 30 um in the generator, so both capacitors are arrays. Their bottom
+# plates are joined by one Metal5 sheet. The top plates end in 1.64 um tabs, which rise into a
+# TopMetal1 strap held 1.7 um above the plates, because TopMetal1 needs 1.64 um of space.
+proc cap_array {name x y w nx} {
+    set bbox [place $name cap_cmim 0 0 w $w l $w nx $nx ny $nx]
+    move to $x $y
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    rect metal5 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    set pitch [expr {$w + 1.8}]
+    set first [expr {$x1 + 0.6 + $w / 2.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        vbar metal6 [expr {$first + $i * $pitch}] [expr {$y2 - 0.5}] [expr {$y2 + 1.0}] 1.64
+    }
+    hbar metal6 [expr {$y2 + 1.6}] [expr {$x1 + 0.8}] [expr {$x2 - 0.8}] 2.0
+    return [list $x1 $y1 $x2 [expr {$y2 + 1.6}]]
+}
+
+lassign [cap_array cf 0 0 28.75 4] cf_x1 cf_y1 cf_x2 cf_y2
+lassign [cap_array cc [expr {$cf_x2 + 6}] 0 23.35 3] cc_x1 cc_y1 cc_x2 cc_y2
+
+# resistor segments, tops aligned
+set res_top 142.0
+proc segment {name w l x} {
+    global res_top
+    set height [expr {$l + 0.86}]
+    place $name rppd $x [expr {$res_top - $height}] w $w l $l bar 0 guard 0
+    return [list [pin $name R1] [pin $name R2]]
+}
+
+set x [expr {$cc_x1 + 2}]
+foreach name {rzd1 rz1 rz2 rzd2} {
+    set ends($name) [segment $name 2 43.5 $x]
+    set x [expr {$x + 3.8}]
+}
+set x [expr {$x + 1.5}]
+foreach name {rbd1 rb1 rb2 rb3 rb4 rbd2} {
+    set ends($name) [segment $name 1 18 $x]
+    set x [expr {$x + 2.8}]
+}
+set x [expr {$x + 1.5}]
+foreach name {rf8 rf7 rf6 rf5 rf4 rf3 rf2 rf1} {
+    set ends($name) [segment $name 0.5 60 $x]
+    set x [expr {$x + 2.3}]
+}
+set res_right $x
+
+foreach name {rf8 rf7 rf6 rf5 rf4 rf3 rf2 rf1} {
+    foreach end $ends($name) {
+        lassign $end xh yh
+        hbar metal2 $yh [expr {$xh - 0.3}] [expr {$xh + 0.3}] 0.4
+    }
+}
+
+proc head {name end} {
+    global ends
+    return [lindex $ends($name) [expr {$end eq "top" ? 0 : 1}]]
+}
+
+# Metal1 jumper between two heads at the same height
+proc jumper {a b end} {
+    lassign [head $a $end] xa ya
+    lassign [head $b $end] xb yb
+    hbar metal1 $ya $xa $xb 0.29
+}
+
+jumper rz1 rz2 top
+jumper rz1 rz2 bottom
+jumper rb1 rb2 bottom
+jumper rb2 rb3 top
+jumper rb3 rb4 bottom
+foreach {a b} {rf1 rf2 rf3 rf4 rf5 rf6 rf7 rf8} { jumper $a $b bottom }
+foreach {a b} {rf2 rf3 rf4 rf5 rf6 rf7} { jumper $a $b top }
+
+# dummies and the grounded end of R_B on a Metal2 bus above the heads
+set vss_bus [expr {$res_top + 2.0}]
+foreach name {rzd1 rzd2 rbd1 rbd2} {
+    lassign [head $name top] xt yt
+    lassign [head $name bottom] xb yb
+    vbar metal2 $xt $yb $vss_bus 0.4
+}
+lassign [head rb4 top] xt yt
+vbar metal2 $xt $yt $vss_bus 0.4
+lassign [head rzd1 top] bus_x1 yt
+lassign [head rbd2 top] bus_x2 yt
+hbar metal2 $vss_bus [expr {$bus_x1 - 0.2}] [expr {$bus_x2 + 0.2}] 0.4
+
+# Rz to Cc's top plate
+lassign [head rz1 bottom] x1 ymid
+lassign [head rz2 bottom] x2 ymid
+set xmid [expr {($x1 + $x2) / 2.0}]
+stack $xmid $ymid 1 6
+vbar metal6 $xmid $ymid $cc_y2 2.0
+
+# NMOS row
+# The pair is MFB_A MREF_A MREF_B MFB_B (ABBA) beside its tail, and the beta multiplier's
+# unit device M1 sits between two pairs of its K = 4 partner (M2 B B A B B).
+set nmos_y [expr {$res_top + 6.0}]
+set nmos_height 10.74
+set channel_base [expr {$nmos_y + $nmos_height + 4.0}]
+set y $channel_base
+foreach net $tracks {
+    if {$net in $supplies} {
+        set track_y($net) [expr {$y + 0.8}]
+        set y [expr {$y + 2.6}]
+    } else {
+        set track_y($net) $y
+        set y [expr {$y + 1.3}]
+    }
+    set track_x($net) {}
+}
+set channel_top [expr {$y - 0.6}]
+
+set x 3.0
+set gap 2.2
+foreach {name w l nf drain gate source} {
+    mt      10 2   20 tail  nbias vss
+    mfb_a   10 2   5  d1    fb    tail
+    mref_a  10 2   5  gate  vref  tail
+    mref_b  10 2   5  gate  vref  tail
+    mfb_b   10 2   5  d1    fb    tail
+    m2_a    10 2   5  pbias nbias nsrc
+    m2_b    10 2   5  pbias nbias nsrc
+    m1_unit 10 2   5  nbias nbias vss
+    m2_c    10 2   5  pbias nbias nsrc
+    m2_d    10 2   5  pbias nbias nsrc
+    mb      10 2   10 start nbias vss
+    ms      1  1   1  pbias start nsd
+    md      1  1   1  nsd   nsd   vss
+    msw     1  0.6 1  vref  start vss
+} {
+    lassign [mos $name sg13_hv_nmos $x $nmos_y $w $l $nf $drain $gate $source up] x1 y1 x2 y2
+    set x [expr {$x2 + $gap}]
+}
+set nmos_right [expr {$x - $gap}]
+
+# substrate ties around the NMOS row, within 20 um of every N+ area
+set ring_x1 1.2
+set ring_x2 [expr {$nmos_right + 1.8}]
+tie_ring hvpsc hvpsd $ring_x1 [expr {$nmos_y - 1.8}] $ring_x2 [expr {$nmos_y + $nmos_height + 1.8}]
+set ring_top [expr {$nmos_y + $nmos_height + 1.8}]
+foreach xtie [list $ring_x1 $ring_x2] {
+    stack $xtie $ring_top 1 2
+    rise vss $xtie $ring_top
+}
+
+# the resistor bus reaches the ring from below
+set ring_bottom [expr {$nmos_y - 1.8}]
+vbar metal2 $bus_x1 $vss_bus $ring_bottom 0.4
+stack $bus_x1 $ring_bottom 1 2
+
+# PMOS row inside one NWell with its tie ring
+set pmos_y [expr {$channel_top + 4.0}]
+set x 3.0
+set gap 3.0
+set pmos_top $pmos_y
+foreach {name w l nf drain gate source} {
+    ma      0.5 50 1  start vss   vin
+    m4_diode  10  4  1  pbias pbias vin
+    m3_mirror 10  4  1  nbias pbias vin
+    mp1_a   4   4  1  d1    d1    vin
+    mp2_a   4   4  1  gate  d1    vin
+    mp2_b   4   4  1  gate  d1    vin
+    mp1_b   4   4  1  d1    d1    vin
+} {
+    lassign [mos $name sg13_hv_pmos $x $pmos_y $w $l $nf $drain $gate $source down] x1 y1 x2 y2
+    set x [expr {$x2 + $gap}]
+    set pmos_top [expr {max($pmos_top, $y2)}]
+}
+set pmos_right [expr {$x - $gap}]
+set well [list 1.0 [expr {$pmos_y - 1.6}] [expr {$pmos_right + 2.0}] [expr {$pmos_top + 1.6}]]
+lassign $well x1 y1 x2 y2
+rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+tie_ring hvnsc hvnsd {*}$well
+set xtie [expr {$pmos_right + 1.4}]
+stack $xtie [expr {$pmos_y - 1.6}] 1 2
+drop vin $xtie [expr {$pmos_y - 1.6}]
+
+# passives meet their tracks
+lassign [head rb1 top] xt yt
+drop nsrc $xt $yt
+lassign [head rz1 top] xt yt
+drop gate $xt $yt
+lassign [head rf8 top] xt yt
+drop vref $xt $yt
+
+# C_f: top plate on vref through TopMetal1, bottom plate on vss
+set xvref [expr {$xt}]
+set ystrap $cf_y2
+claim metal5 $xvref $yt $ystrap vref
+vbar metal5 $xvref $yt $ystrap 0.8
+stack $xvref $ystrap 5 6
+hbar metal6 $ystrap [expr {$cf_x2 - 1.0}] [expr {$xvref + 1.0}] 2.0
+set xground [expr {$cf_x2 / 2.0}]
+claim metal5 $xground $cf_y2 $track_y(vss) vss
+vbar metal5 $xground [expr {$cf_y2 - 3.0}] $track_y(vss) 0.8
+stack $xground $track_y(vss) 4 5
+
+# tracks, with the ports at the left edge
+set core_right [expr {max($ring_x2, $res_right, $cc_x2) + 2.0}]
+foreach net $tracks {
+    if {[llength $track_x($net)] == 0} continue
+    set xs [lsort -real $track_x($net)]
+    set left [expr {[lindex $xs 0] - 0.4}]
+    set right [expr {[lindex $xs end] + 0.4}]
+    if {$net in {vss vin fb gate}} { set left 0 }
+    set width [expr {$net in $supplies ? 2.0 : 0.5}]
+    hbar metal4 $track_y($net) $left $right $width
+}
+
+# ports and probed nets
+proc port_label {name layer x y} {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+proc net_label {name layer x y} {
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name FreeSans 0.2 0 0 0 c $layer
+}
+
+port_label vin metal4 0.3 $track_y(vin)
+port_label vss metal4 0.3 $track_y(vss)
+port_label fb metal4 0.3 $track_y(fb)
+port_label gate metal4 0.3 $track_y(gate)
+
+lassign [head rf1 top] xt yt
+hbar metal2 $yt $xt $core_right 0.4
+port_label vref_in metal2 [expr {$core_right - 0.3}] $yt
+
+set yvout [expr {($cc_y1 + $cc_y2) / 2.0}]
+hbar metal5 $yvout [expr {$cc_x2 - 1.0}] $core_right 2.0
+port_label vout metal5 [expr {$core_right - 0.3}] $yvout
+
+foreach net {nbias pbias start vref} {
+    set xs [lsort -real $track_x($net)]
+    net_label $net metal4 [lindex $xs 0] $track_y($net)
+}
+
+# output, into the working folder
+gds write ldo_core.gds
+quit -noprompt
