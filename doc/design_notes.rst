@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while the design was brought up is kept here with its cause and its fix. All figures are from the schematic. The first three come from plain ngspice decks of the first-cut netlists, run at design time and not kept. The later ones come from `signoff sim` on the committed benches, at the corner named.
+Each failure met while the design was brought up is kept here with its cause and its fix. Figures up to the start-up overshoot are from the schematic. The first three come from plain ngspice decks of the first-cut netlists, run at design time and not kept. The later ones come from `signoff sim` on the committed benches, at the corner named.
 
 Start-up node stuck half high
 -----------------------------
@@ -22,3 +22,48 @@ Start-up overshoot at the fast corner
 -------------------------------------
 
 With the first bias cell the startup bench read 8.7% overshoot at the fast corner with no load (`signoff sim signoff/dawn_rail.toml startup --corner fast`). The start node is pulled up by the weak PMOS only once VIN passes about 1.1 V, and the injection device and the C_f switch are both hv NMOS with their gates on start, so they turn on at the same voltage. The bias started as soon as start reached about 0.45 V, start fell again within 1 us, and the switch never turned on hard. C_f only went from 1.2 V to 1.14 V, VOUT followed VIN in dropout and peaked at 1.96 V when the loop took over. A diode-connected 1/1 um hv NMOS now sits under the source of the injection device, so injection needs about two thresholds on start while the switch needs one. Start now rises to about 1.3 V and C_f is held near zero until the bias runs. The same runs now read no overshoot at any corner, and settling takes 24 to 34 us.
+
+Operating point lost at the slow corner once the bias devices were split
+------------------------------------------------------------------------
+
+With the K = 4 partner of the beta multiplier split into its four drawn units (M2_A to M2_D), the dc bench at the slow corner read VOUT of 1.407 V (`signoff sim signoff/dawn_rail.toml dc --corner slow`). Gmin and source stepping both failed, and ngspice fell back to its transient operating point, which stops at 10 us, before C_f has charged (vref was 0.94 V). Swapping the leaves back one at a time showed the split M2 alone to be the trigger. The circuit itself settles at 1.800 V in a 400 us transient. The configuration now sets `rshunt=1e12` (1 TOhm from every node to ground), which lets the nominal points converge, and runs the fallback transient to 300 us, which some mismatch samples still need (lowvin at -40 C read 1.403 V in one sample before it). The same runs now read 1.7998 V at the slow corner and 1.7953 V for the worst lowvin sample.
+
+This is not a cure. On the extracted core, signoff still notes that some operating points of the regulation, lowvin, loop, psrr and load_step benches are found only through that transient (most lowvin samples at -40 C, and loop at 0 mA), and it warns that a node may then be unsettled. At 300 us the transient is far past the reference filter's time constant, and the figures it gives agree with the schematic runs in the table at the end of these notes, but a direct operating point would be cleaner. It is left open for now.
+
+Floating substrate once the core was extracted
+----------------------------------------------
+
+The first runs on the extracted core failed their operating point even at the typical corner, with "singular matrix: check node sub!". The extracted core ties its own rppd bodies to vss, so the schematic's ptap1 inside ldo_core no longer reached the divider's rppd bodies, which sit on the global sub! net. ldo_loop now holds its own ptap1 from vss to sub!.
+
+Generator metal under our own bars
+----------------------------------
+
+The first layout failed LVS with nearly every net on one. The MOS generator covers each source and drain strip with Via1 and Metal2 by default, so the Metal2 bars that join the drains crossed the source strips' own Metal2. The devices are now generated with `viasrc 0 viadrn 0 viagate 0`, and the script places its own Via1 where a bar meets a strip. A second short came from an instance named m1, which Magic read as the layer alias for Metal1, so `goto m1/D0` left the box where it was and the vias landed elsewhere. Instance names no longer read as layer names.
+
+TopMetal1 straps on the capacitor arrays
+----------------------------------------
+
+The generator stops a cmim unit at 30 um, so Cc and C_f are arrays whose top plates end in 1.64 um tabs. A TopMetal1 strap laid on the tabs broke MIM.e (0.6 um to the MIM) and TM1.b (1.64 um space or notch), because the notch between the strap and the plates below it was only 0.85 um. The strap now sits 1.7 um above the plates, and each tab is extended up into it at its own width. The TopVia1 stacks get a 3 um TopMetal1 pad for the 0.42 um enclosure of TV1.d.
+
+Thick-oxide slivers on the tie rings
+------------------------------------
+
+The kit's ring procedures draw a contact-wide diffusion, and the thick-oxide marker grown around it came out 0.84 um wide, under TGO.f's 0.86 um. The script draws its own rings with 0.5 um of contact, which gives a 1.18 um band.
+
+What moved between the schematic and the extracted core
+--------------------------------------------------------
+
+Each pair of figures below comes from `signoff sim signoff/dawn_rail.toml BENCH --corner C`, with `--schematic` for the first figure (the split leaf schematics, without wire loads) and without it for the second (the core as extracted). Cc grows by about 1% with the capacitance of its wiring, and everything that follows Cc moves with it, by a little.
+
+=========================  ===========  ===========  ===========
+Figure                     tt           slow         fast
+=========================  ===========  ===========  ===========
+Cc (pF)                    7.39 / 7.47  8.13 / 8.21  6.66 / 6.74
+crossover at 0 mA (MHz)    1.383/1.375  1.105/1.100  1.645/1.634
+phase margin, 0 mA (deg)   70.0 / 69.7  74.7 / 74.5  66.3 / 65.9
+PSRR at 100 kHz (dB)       23.36/23.29  21.70/21.64  25.04/24.97
+start-up settling (us)     29.2 / 29.6  34.2 / 34.5  24.5 / 24.9
+load undershoot (mV)       72.0 / 73.0  76.7 / 77.7  70.1 / 71.2
+=========================  ===========  ===========  ===========
+
+PSRR is the lowest of its four cases at each corner (5 mA, VIN 2.5 V), and settling is taken at 0 mA. Gm1 read at the core's ports agrees within 0.01% between the two. Nothing that extraction moved needed a repair.

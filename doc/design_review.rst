@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second review of the plan added one more case. The table keeps every case that held, the fix that the design took, and the bench or row that now watches it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second review of the plan added one more case, and a review of the layout and model plan added R10 to R14. The table keeps every case that held, the fix that the design took, and the bench or row that now watches it.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,28 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - medium
      - The pass device is 800/0.4 um, the bleed about 105 uA and the tail 10 uA. The signoff run now reads 0.89 at the fast corner and 0.59 at the slow one.
      - Project row gm_ratio (at most 1, at 0 mA, every corner) on the loop bench.
+   * - R10
+     - Once the core is drawn, the loop bench cannot read Gm1 from a device of the pair, because extraction renumbers the devices, so gm_ratio could not be judged on the extracted core.
+     - high
+     - The loop bench holds a copy of the core at the loop's operating point with its gate at AC ground and reads Gm1 as the gate current per volt on fb. It agrees with the device lookup within 1% at tt on the schematic.
+     - Project rows gm_ratio and rz_gm2 at every corner on the extracted core, and core_gm1 in signoff/ldo_core.toml.
+   * - R11
+     - A fault that patches a SPICE level or the layout script does not reach the extracted netlist unless its copy is rebuilt, so cc_to_vss would pass with a clean margin.
+     - high
+     - cc_to_vss and startup_cut patch the layout script and pair_cross too, each with build = "make layout". Each was checked once for its planted reason.
+     - Faults cc_to_vss (phase margin 10.6 degrees at fast), startup_cut (start_ratio 1e-5 at slow) and pair_cross (LVS of ldo_core).
+   * - R12
+     - Decks that instantiate ldo_bias or ldo_comp on their own void once the core's leaves are gone, or judge them on the schematic under an extracted label.
+     - high
+     - No deck names a leaf of the core. bias_start compares two copies of ldo_core by their VIN current, and the loop bench reads Cc and Rz at the core's vout port with the gate at AC ground. The nets that benches probe or set (nbias, pbias, start, vref) are labelled in the core's top cell, and pbias is a port of ldo_bias so that it is a net of the core itself.
+     - Rows bias_start, gm_ratio and rz_gm2 on the extracted core at every corner.
+   * - R13
+     - With the start-up branch cut, both copies in bias_start can sit at zero current and start_ratio reads 1.00 on a dead reference.
+     - high
+     - The reference copy is forced on by .nodeset on nbias and pbias, the bench prints both currents, and a project row holds the forced copy's current between 8 and 28 uA.
+     - Row bias_run_current (10.5 to 21.0 uA) and fault startup_cut, which fails bias_start.
+   * - R14
+     - The kit draws no N+ layer, so a rule script that reads N+ from nSD finds none, and one that counts any Activ as a tie finds every NMOS at 0 um. Either reads clean on any core.
+     - medium
+     - scripts/layout_rules.py derives N+ and the ties as the kit's latch-up deck does and prints the number of N+ regions and the worst distance beside the violations. Its tests include an hv NMOS drawn by the kit's generator with a tie at 15 and at 25 um.
+     - Rows latchup_violations, latchup_regions (14) and latchup_distance (6.85 um) on the drawn core, and tests/test_layout_rules.py.

@@ -165,7 +165,7 @@ def run_notes(run_dir, cells):
         if subject.startswith("bench "):
             found = benches
         elif all(token in cells or re.fullmatch(r"\d+ more", token) for token in re.split(r", | and ", subject)):
-            found, note = netlists, statement
+            found = netlists
         else:
             continue
         if note not in found:

@@ -23,62 +23,95 @@ FB drives the pair device on the mirror's diode side, which is non-inverting to 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff run signoff/dawn_rail.toml` on the sources of this revision. The core rows marked E in the specification will be judged again on the extracted core once it is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch rows use 40 fixed-seed samples.
+Every figure below comes from `signoff run signoff/dawn_rail.toml` on the sources of this revision. The core (bias, error amplifier, Cc with Rz, reference filter) is simulated as extracted from its drawn layout, with its parasitic capacitance, and the pass device, divider and output capacitor stay schematics, as the specification's E and S tags ask. Source E in the table means that mix, S a schematic row and L a figure of the drawn geometry. The corners are tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Mismatch rows use 40 fixed-seed samples.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| vout_typical | 1.764 to 1.836 V | 1.8004 V | tt, 5 mA | schematic |
-| vout_corners | 1.746 to 1.854 V | 1.7998 to 1.8010 V | every corner, 5 mA | schematic |
-| vout_high | at most 1.836 V | 1.8089 V | fast, mean + 3 sigma | schematic |
-| vout_low | at least 1.764 V | 1.7946 V | slow, mean - 3 sigma | schematic |
-| vout_lowvin_high | at most 1.854 V | 1.8030 V | slow, 85 C, sample 31 | schematic |
-| vout_lowvin_low | at least 1.746 V | 1.7953 V | slow, -40 C, sample 25 | schematic |
-| dropout | at most 300 mV | 106.5 mV | slow, 85 C | schematic |
-| phase_margin | at least 45 deg | 65.9 deg | fast, 0 mA | schematic |
-| bias_start | 0.95 to 1.05 | 1.000 | every corner, 10 us and 1 ms ramps | schematic |
-| startup_settle | at most 50 us | 34.1 us | slow, 0 mA | schematic |
-| startup_overshoot | at most 5% | 0.0% | every corner | schematic |
-| psrr_dc | at least 50 dB | 65.1 dB | fast, 0 mA, 2.5 V | schematic |
-| psrr_100k | at least 20 dB | 21.8 dB | slow, 5 mA, 2.5 V | schematic |
-| ground_current | at most 130 uA | 122.2 uA | tt, no load | schematic |
-| load_undershoot (stretch) | at most 300 mV | 76.6 mV | slow | schematic |
-| output_noise (stretch) | at most 150 uV | 26.2 uV | fast | schematic |
+| vout_typical | 1.764 to 1.836 V | 1.8004 V | tt, 5 mA | E |
+| vout_corners | 1.746 to 1.854 V | 1.7998 to 1.8009 V | every corner, 5 mA | E |
+| vout_high | at most 1.836 V | 1.8088 V | fast, mean + 3 sigma | E |
+| vout_low | at least 1.764 V | 1.7937 V | slow, mean - 3 sigma | E |
+| vout_lowvin_high | at most 1.854 V | 1.8033 V | slow, 85 C, sample 30 | E |
+| vout_lowvin_low | at least 1.746 V | 1.7953 V | slow, -40 C, sample 21 | E |
+| dropout | at most 300 mV | 106.6 mV | slow, 85 C | E |
+| phase_margin | at least 45 deg | 65.9 deg | fast, 0 mA | E |
+| bias_start | 0.95 to 1.05 | 1.000 | every corner, 10 us and 1 ms ramps | E |
+| startup_settle | at most 50 us | 34.5 us | slow, 5 mA | E |
+| startup_overshoot | at most 5% | 0.0% | every corner | E |
+| psrr_dc | at least 50 dB | 65.3 dB | fast, 0 mA, 2.5 V | E |
+| psrr_100k | at least 20 dB | 21.6 dB | slow, 5 mA, 2.5 V | E |
+| ground_current | at most 130 uA | 122.0 uA | tt, no load | E |
+| load_undershoot (stretch) | at most 300 mV | 77.7 mV | slow | E |
+| output_noise (stretch) | at most 150 uV | 26.2 uV | fast | E |
 | model_icarus | at most 3 mV | not measured | | model not built |
 | model_verilator | at most 3 mV | not measured | | model not built |
-| gm_ratio (project) | at most 1 | 0.891 | fast, 0 mA | schematic |
-| rz_gm2 (project) | at least 1 | 5.02 | fast, 0 mA | schematic |
+| gm_ratio (project) | at most 1 | 0.855 | fast, 0 mA | E |
+| rz_gm2 (project) | at least 1 | 4.96 | fast, 0 mA | E |
 | rppd_noise (project) | 0.95 to 1.05 | 1.0001 | slow | kit model alone |
-| startup_late_vref_overshoot (project) | at most 5% | 0.0% | every corner | schematic |
+| startup_late_vref_overshoot (project) | at most 5% | 0.0% | every corner | E |
+| bias_run_current (project) | 8 to 28 uA | 10.5 to 21.0 uA | slow, fast | E |
+| latchup_violations (project) | 0 | 0 | drawn core | L |
+| latchup_regions (project) | at least 1 | 14 | drawn core | L |
+| latchup_distance (project) | at most 20 um | 6.85 um | drawn core | L |
+| wide_metal_spacing (project) | 0 | 0 | drawn core | L |
 
-The project rows hold Gm1·C2/(Cc·gm2) below 1 and Rz above 1/gm2 at no load, check that the rppd model makes its thermal noise (so that the noise bench can be trusted), and ask for a clean start when VREF arrives 30 us after the VIN ramp begins. What is still open is listed in signoff/pending, which CI prints.
+The project rows hold Gm1·C2/(Cc·gm2) below 1 and Rz above 1/gm2 at no load, check that the rppd model makes its thermal noise (so that the noise bench can be trusted), ask for a clean start when VREF arrives 30 us after the VIN ramp begins, and hold the current of the core that bias_start forces on inside a window, so that a dead reference cannot pass as a ratio of 1. The latch-up and wide-metal rows come from our own rule script (scripts/layout_rules.py) on the drawn core. What is still open is listed in signoff/pending, which CI prints.
+
+The drawn core has its own configuration, signoff/ldo_core.toml, from `signoff run signoff/ldo_core.toml` on this revision:
+
+| Item | Limit | Figure | Where |
+|---|---|---|---|
+| DRC, the kit's KLayout deck | no error | clean | drawn core |
+| LVS against build/spice/ldo_core.spice | match | match | drawn core |
+| core_gm1 (project) | 80 to 160 uS | 94.8 to 125.8 uS | slow, fast (extracted core alone) |
+| area | 0.05 mm² budget | 43,964 um² | drawn core |
+
+Three slips are planted in copies of the project, and each is caught for its own reason: cc_to_vss (Cc's output plate on the vss rail in the layout script) takes the phase margin to 10.6 degrees at the fast corner, startup_cut (the start-up device's drain off pbias) leaves the ramped core dead at the slow corner (start_ratio 1e-5), and pair_cross (one FB half of the common-centroid pair on vref) fails the LVS of ldo_core.
 
 The bench load is an hv NMOS sink mirrored 1:50 from a bench current, never an ideal sink, because an ideal sink would pull VOUT far below ground while VIN is low. Its output sits at VOUT while its input sits near 0.8 V, so at the 5 mA setting it sinks about 5.17 mA, and the 5 mA rows are run slightly above their load.
 
 ## Use
 
 ```
-make          # netlist the leaf cells and run the main benches at tt
-make check    # build from source, run the tests and signoff run on every configuration
+make              # netlist the leaf cells and run the main benches at tt
+make layout       # draw the core in Magic into build/gds/ldo_core.gds
+make check        # build from source, run the tests and signoff run on every configuration
+make crossings    # corner crossings, outside CI, into doc/crossings.rst
 ```
 
-`make netlist` only netlists the xschem cells into build/spice. `make check` is what CI runs (.ci/run). Set `JOBS` to limit the parallel simulations.
+`make netlist` only netlists the xschem cells into build/spice, and writes build/spice/ldo_core.spice (the core's level with its four leaves) for LVS. `make check` is what CI runs (.ci/run). Set `JOBS` to limit the parallel simulations.
 
 The tools are taken from the machine:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
-- ngspice 45 with the kit's OSDI models, and xschem for the leaf cells.
+- ngspice 45 with the kit's OSDI models, xschem for the leaf cells, and Magic for the layout.
+- A Python with the klayout module, named by `PYTHON_EXE` (the rule script and the EXTBlock step).
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - GNU make, bash and python3.
+
+## Layout
+
+layout/ldo_core.tcl places the kit's own device generators and wires them. From the bottom, the core holds the C_f (4 x 4 units) and Cc (3 x 3 units) arrays, the rppd segments above Cc, the NMOS row inside a substrate-tie ring, a channel of Metal4 tracks, and the PMOS row inside one NWell with its tie ring. NMOS terminals rise to the tracks on Metal3, PMOS terminals drop to them on Metal5, and the passives' nets drop from the tracks on Metal5. The script checks every vertical against the others before it paints it, so a collision stops the build rather than shorting two nets.
+
+| Group | Matching |
+|---|---|
+| input pair | MFB_A MREF_A MREF_B MFB_B in one row (ABBA), beside the tail |
+| mirror | MP1_A MP2_A MP2_B MP1_B (ABBA) in the PMOS row |
+| beta multiplier | M2_A M2_B M1 M2_C M2_D, the unit device between two pairs of its K = 4 partner |
+| resistors | R_F as eight 60 um segments, R_B as four 18 um segments and Rz as two units, each group on one pitch, with end dummies on R_B and Rz |
+| capacitors | Cc's bottom plate (Metal5) on VOUT, C_f's bottom plate on vss |
+
+Magic writes rppd without the EXTBlock layer, so layout/extblock.py adds it over each resistor body before the GDS is used. The ports and the probed nets nbias, pbias, start and vref are labelled on metal in the top cell.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics, placed by cells/draw/place_cells.py |
+| cells/ | leaf cells as xschem schematics, with the sizing notes beside the devices |
 | spice/ | hand-written SPICE levels: ldo_core, ldo_loop (loop open at FB) and the top, dawn_rail |
-| benches/ | ngspice testbenches, one per bench of the sign-off configuration |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | the project's own tests and the planted faults |
-| doc/ | design review table and design notes |
-
-The schematics are generated: edit cells/draw/place_cells.py and run `python3 cells/draw/place_cells.py cells`. A test checks that the committed schematics match the script.
+| layout/ | the Magic script of the drawn core and the EXTBlock step |
+| benches/ | ngspice testbenches, one per bench of the sign-off configurations |
+| signoff/ | sign-off configurations, the locked limits, the crossings configuration and the pending list |
+| scripts/ | the tool check, the rule script and the crossings table writer |
+| tests/ | the project's own tests, their cases and the planted faults |
+| doc/ | design review table, design notes and the crossings table |
