@@ -274,9 +274,19 @@ foreach net $tracks {
 }
 set channel_top [expr {$y - 0.6}]
 
-set x 3.0
-set gap 2.2
-foreach {name w l nf drain gate source} {
+# a row of MOS devices from x = 3 um, returning its right edge and its top
+proc mos_row {generator direction y gap devices} {
+    set x 3.0
+    set top $y
+    foreach {name w l nf drain gate source} $devices {
+        lassign [mos $name $generator $x $y $w $l $nf $drain $gate $source $direction] x1 y1 x2 y2
+        set x [expr {$x2 + $gap}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [list [expr {$x - $gap}] $top]
+}
+
+lassign [mos_row sg13_hv_nmos up $nmos_y 2.2 {
     mt      10 2   20 tail  nbias vss
     mfb_a   10 2   5  d1    fb    tail
     mref_a  10 2   5  gate  vref  tail
@@ -291,11 +301,7 @@ foreach {name w l nf drain gate source} {
     ms      1  1   1  pbias start nsd
     md      1  1   1  nsd   nsd   vss
     msw     1  0.6 1  vref  start vss
-} {
-    lassign [mos $name sg13_hv_nmos $x $nmos_y $w $l $nf $drain $gate $source up] x1 y1 x2 y2
-    set x [expr {$x2 + $gap}]
-}
-set nmos_right [expr {$x - $gap}]
+}] nmos_right
 
 # substrate ties around the NMOS row, within 20 um of every N+ area
 set ring_x1 1.2
@@ -314,10 +320,7 @@ stack $bus_x1 $ring_bottom 1 2
 
 # PMOS row inside one NWell with its tie ring
 set pmos_y [expr {$channel_top + 4.0}]
-set x 3.0
-set gap 3.0
-set pmos_top $pmos_y
-foreach {name w l nf drain gate source} {
+lassign [mos_row sg13_hv_pmos down $pmos_y 3.0 {
     ma      0.5 50 1  start vss   vin
     m4_diode  10  4  1  pbias pbias vin
     m3_mirror 10  4  1  nbias pbias vin
@@ -325,12 +328,7 @@ foreach {name w l nf drain gate source} {
     mp2_a   4   4  1  gate  d1    vin
     mp2_b   4   4  1  gate  d1    vin
     mp1_b   4   4  1  d1    d1    vin
-} {
-    lassign [mos $name sg13_hv_pmos $x $pmos_y $w $l $nf $drain $gate $source down] x1 y1 x2 y2
-    set x [expr {$x2 + $gap}]
-    set pmos_top [expr {max($pmos_top, $y2)}]
-}
-set pmos_right [expr {$x - $gap}]
+}] pmos_right pmos_top
 set well [list 1.0 [expr {$pmos_y - 1.6}] [expr {$pmos_right + 2.0}] [expr {$pmos_top + 1.6}]]
 lassign $well x1 y1 x2 y2
 rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
