@@ -22,7 +22,11 @@ rref_run vref_src vref_run 10k
 xcore_run vin_run 0 vref_run fb gate_run vout ldo_core
 
 * The guesses sit near the running state at every corner and are released after the operating point.
+* A guess alone can lose to the zero-current state, for example when the operating point falls back to
+* a transient from zero at the slow corner, so the copy is also kicked on by 20 uA drawn from pbias for
+* the first microsecond. Its running state holds by itself after that, with or without a start-up branch.
 .nodeset v(xcore_run.nbias)=0.7 v(xcore_run.pbias)={vdd - 1}
+ikick xcore_run.pbias 0 pulse(0 20u 0 10n 10n 1u 1)
 
 .control
 save vramp#branch vrun#branch

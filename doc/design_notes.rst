@@ -50,6 +50,11 @@ Thick-oxide slivers on the tie rings
 
 The kit's ring procedures draw a contact-wide diffusion, and the thick-oxide marker grown around it came out 0.84 um wide, under TGO.f's 0.86 um. The script draws its own rings with 0.5 um of contact, which gives a 1.18 um band.
 
+A forced reference copy that died at the slow corner
+----------------------------------------------------
+
+With the start-up branch cut (the startup_cut fault), the copy in bias_start that .nodeset should hold on read 0.0001 uA at the slow corner, so both copies were dead and start_ratio read 1.04, inside its window. The operating point at the slow corner fell back to ngspice's transient from zero, which drops the .nodeset guesses, and without a start-up branch the zero-current state is where a start from zero ends. Starting the run from .ic values with uic did not help either, since ngspice solves the resistive bias nodes again at the first time point (nbias read 0.11 V, not 0.7 V). The forced copy now also gets 20 uA drawn from pbias during its first microsecond, and then holds its running state by itself. With the fault planted by hand, the forced copy now reads 15.9, 10.5 and 21.0 uA at tt, slow and fast, and start_ratio falls to 1.2e-5 at the slow corner.
+
 What moved between the schematic and the extracted core
 --------------------------------------------------------
 

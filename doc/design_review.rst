@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - A fault that patches a SPICE level or the layout script does not reach the extracted netlist unless its copy is rebuilt, so cc_to_vss would pass with a clean margin.
      - high
      - cc_to_vss and startup_cut patch the layout script and pair_cross too, each with build = "make layout". Each was checked once for its planted reason.
-     - Faults cc_to_vss (phase margin 10.6 degrees at fast), startup_cut (start_ratio 1e-5 at slow) and pair_cross (LVS of ldo_core).
+     - Faults cc_to_vss (phase margin 10.6 degrees at fast), startup_cut (start_ratio 1.2e-5 at slow) and pair_cross (LVS of ldo_core).
    * - R12
      - Decks that instantiate ldo_bias or ldo_comp on their own void once the core's leaves are gone, or judge them on the schematic under an extracted label.
      - high
@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - R13
      - With the start-up branch cut, both copies in bias_start can sit at zero current and start_ratio reads 1.00 on a dead reference.
      - high
-     - The reference copy is forced on by .nodeset on nbias and pbias, the bench prints both currents, and a project row holds the forced copy's current between 8 and 28 uA.
+     - The reference copy is forced on by .nodeset on nbias and pbias and by 20 uA drawn from pbias for its first microsecond, since a .nodeset alone lost to the dead state at the slow corner once the start-up branch was cut. The bench prints both currents, and a project row holds the forced copy's current between 8 and 28 uA.
      - Row bias_run_current (10.5 to 21.0 uA) and fault startup_cut, which fails bias_start.
    * - R14
      - The kit draws no N+ layer, so a rule script that reads N+ from nSD finds none, and one that counts any Activ as a tie finds every NMOS at 0 um. Either reads clean on any core.

@@ -256,8 +256,9 @@ stack $xmid $ymid 1 6
 vbar metal6 $xmid $ymid $cc_y2 2.0
 
 # NMOS row
-# The pair is MFB_A MREF_A MREF_B MFB_B (ABBA) beside its tail, and the beta multiplier's
-# unit device M1 sits between two pairs of its K = 4 partner (M2 B B A B B).
+# The pair is MFB_A MREF_A MREF_B MFB_B (ABBA) beside its tail, with a grounded dummy at each
+# end, and the beta multiplier's unit device M1 sits between two pairs of its K = 4 partner
+# (M2 B B A B B).
 set nmos_y [expr {$res_top + 6.0}]
 set nmos_height 10.74
 set channel_base [expr {$nmos_y + $nmos_height + 4.0}]
@@ -288,10 +289,12 @@ proc mos_row {generator direction y gap devices} {
 
 lassign [mos_row sg13_hv_nmos up $nmos_y 2.2 {
     mt      10 2   20 tail  nbias vss
+    dummy_n1 10 2  1  vss   vss   vss
     mfb_a   10 2   5  d1    fb    tail
     mref_a  10 2   5  gate  vref  tail
     mref_b  10 2   5  gate  vref  tail
     mfb_b   10 2   5  d1    fb    tail
+    dummy_n2 10 2  1  vss   vss   vss
     m2_a    10 2   5  pbias nbias nsrc
     m2_b    10 2   5  pbias nbias nsrc
     m1_unit 10 2   5  nbias nbias vss
@@ -319,15 +322,18 @@ vbar metal2 $bus_x1 $vss_bus $ring_bottom 0.4
 stack $bus_x1 $ring_bottom 1 2
 
 # PMOS row inside one NWell with its tie ring
+# The mirror is MP1_A MP2_A MP2_B MP1_B (ABBA), with a dummy tied to vin at each end.
 set pmos_y [expr {$channel_top + 4.0}]
 lassign [mos_row sg13_hv_pmos down $pmos_y 3.0 {
     ma      0.5 50 1  start vss   vin
     m4_diode  10  4  1  pbias pbias vin
     m3_mirror 10  4  1  nbias pbias vin
+    dummy_p1 4  4  1  vin   vin   vin
     mp1_a   4   4  1  d1    d1    vin
     mp2_a   4   4  1  gate  d1    vin
     mp2_b   4   4  1  gate  d1    vin
     mp1_b   4   4  1  d1    d1    vin
+    dummy_p2 4  4  1  vin   vin   vin
 }] pmos_right pmos_top
 set well [list 1.0 [expr {$pmos_y - 1.6}] [expr {$pmos_right + 2.0}] [expr {$pmos_top + 1.6}]]
 lassign $well x1 y1 x2 y2
