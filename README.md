@@ -29,14 +29,14 @@ Every figure below comes from `signoff run signoff/dawn_rail.toml` on the source
 |---|---|---|---|---|
 | vout_typical | 1.764 to 1.836 V | 1.8004 V | tt, 5 mA | E |
 | vout_corners | 1.746 to 1.854 V | 1.7998 to 1.8009 V | every corner, 5 mA | E |
-| vout_high | at most 1.836 V | 1.8088 V | fast, mean + 3 sigma | E |
+| vout_high | at most 1.836 V | 1.8093 V | fast, mean + 3 sigma | E |
 | vout_low | at least 1.764 V | 1.7937 V | slow, mean - 3 sigma | E |
-| vout_lowvin_high | at most 1.854 V | 1.8033 V | slow, 85 C, sample 30 | E |
-| vout_lowvin_low | at least 1.746 V | 1.7953 V | slow, -40 C, sample 21 | E |
+| vout_lowvin_high | at most 1.854 V | 1.8036 V | slow, 85 C, sample 40 | E |
+| vout_lowvin_low | at least 1.746 V | 1.7954 V | slow, -40 C, sample 32 | E |
 | dropout | at most 300 mV | 106.6 mV | slow, 85 C | E |
 | phase_margin | at least 45 deg | 65.9 deg | fast, 0 mA | E |
 | bias_start | 0.95 to 1.05 | 1.000 | every corner, 10 us and 1 ms ramps | E |
-| startup_settle | at most 50 us | 34.5 us | slow, 5 mA | E |
+| startup_settle | at most 50 us | 34.6 us | slow, 5 mA | E |
 | startup_overshoot | at most 5% | 0.0% | every corner | E |
 | psrr_dc | at least 50 dB | 65.3 dB | fast, 0 mA, 2.5 V | E |
 | psrr_100k | at least 20 dB | 21.6 dB | slow, 5 mA, 2.5 V | E |
@@ -51,11 +51,13 @@ Every figure below comes from `signoff run signoff/dawn_rail.toml` on the source
 | startup_late_vref_overshoot (project) | at most 5% | 0.0% | every corner | E |
 | bias_run_current (project) | 8 to 28 uA | 10.5 to 21.0 uA | slow, fast | E |
 | latchup_violations (project) | 0 | 0 | drawn core | L |
-| latchup_regions (project) | at least 1 | 14 | drawn core | L |
+| latchup_regions (project) | at least 1 | 16 | drawn core | L |
 | latchup_distance (project) | at most 20 um | 6.85 um | drawn core | L |
 | wide_metal_spacing (project) | 0 | 0 | drawn core | L |
 
 The project rows hold Gm1·C2/(Cc·gm2) below 1 and Rz above 1/gm2 at no load, check that the rppd model makes its thermal noise (so that the noise bench can be trusted), ask for a clean start when VREF arrives 30 us after the VIN ramp begins, and hold the current of the core that bias_start forces on inside a window, so that a dead reference cannot pass as a ratio of 1. The latch-up and wide-metal rows come from our own rule script (scripts/layout_rules.py) on the drawn core. What is still open is listed in signoff/pending, which CI prints.
+
+signoff notes that some operating points of the regulation, lowvin, loop, psrr and load_step benches (most of the lowvin samples at -40 C among them) are found only through ngspice's transient fallback, which the configuration runs to 300 us. Their figures agree with runs that converged directly, but the caveat stands, and doc/design_notes.rst has the details.
 
 The drawn core has its own configuration, signoff/ldo_core.toml, from `signoff run signoff/ldo_core.toml` on this revision:
 
@@ -64,9 +66,9 @@ The drawn core has its own configuration, signoff/ldo_core.toml, from `signoff r
 | DRC, the kit's KLayout deck | no error | clean | drawn core |
 | LVS against build/spice/ldo_core.spice | match | match | drawn core |
 | core_gm1 (project) | 80 to 160 uS | 94.8 to 125.8 uS | slow, fast (extracted core alone) |
-| area | 0.05 mm² budget | 43,964 um² | drawn core |
+| area | 0.05 mm² budget | 45,898 um² | drawn core |
 
-Three slips are planted in copies of the project, and each is caught for its own reason: cc_to_vss (Cc's output plate on the vss rail in the layout script) takes the phase margin to 10.6 degrees at the fast corner, startup_cut (the start-up device's drain off pbias) leaves the ramped core dead at the slow corner (start_ratio 1e-5), and pair_cross (one FB half of the common-centroid pair on vref) fails the LVS of ldo_core.
+Three slips are planted in copies of the project, and each is caught for its own reason: cc_to_vss (Cc's output plate on the vss rail in the layout script) takes the phase margin to 10.6 degrees at the fast corner, startup_cut (the start-up device's drain off pbias) leaves the ramped core dead at the slow corner (start_ratio 1.2e-5), and pair_cross (one FB half of the common-centroid pair on vref) fails the LVS of ldo_core.
 
 The bench load is an hv NMOS sink mirrored 1:50 from a bench current, never an ideal sink, because an ideal sink would pull VOUT far below ground while VIN is low. Its output sits at VOUT while its input sits near 0.8 V, so at the 5 mA setting it sinks about 5.17 mA, and the 5 mA rows are run slightly above their load.
 
@@ -95,8 +97,8 @@ layout/ldo_core.tcl places the kit's own device generators and wires them. From 
 
 | Group | Matching |
 |---|---|
-| input pair | MFB_A MREF_A MREF_B MFB_B in one row (ABBA), beside the tail |
-| mirror | MP1_A MP2_A MP2_B MP1_B (ABBA) in the PMOS row |
+| input pair | MFB_A MREF_A MREF_B MFB_B in one row (ABBA), beside the tail, with a grounded dummy at each end |
+| mirror | MP1_A MP2_A MP2_B MP1_B (ABBA) in the PMOS row, with a dummy tied to vin at each end |
 | beta multiplier | M2_A M2_B M1 M2_C M2_D, the unit device between two pairs of its K = 4 partner |
 | resistors | R_F as eight 60 um segments, R_B as four 18 um segments and Rz as two units, each group on one pitch, with end dummies on R_B and Rz |
 | capacitors | Cc's bottom plate (Metal5) on VOUT, C_f's bottom plate on vss |
