@@ -82,8 +82,6 @@ proc claim {layer x y1 y2 net} {
 }
 
 # channel tracks, bottom to top
-set wire 0.5
-set channel_base 0
 set tracks {vss nsd nsrc tail fb vref nbias start pbias d1 gate vin}
 set supplies {vss vin}
 array set track_y {}
@@ -96,7 +94,7 @@ proc track_extend {net x} {
 
 # a terminal of the NMOS row rises to its track on Metal3
 proc rise {net x y} {
-    global track_y wire
+    global track_y
     set ty $track_y($net)
     claim metal3 $x $y $ty $net
     stack $x $y 2 3
@@ -122,15 +120,10 @@ proc mos {name generator x y w l nf drain gate source direction} {
     set bbox [place $name $generator $x $y w $w l $l nf $nf conn_gates 1 viasrc 0 viadrn 0 viagate 0]
     lassign $bbox x1 y1 x2 y2
     set ymid [expr {($y1 + $y2) / 2.0}]
-    if {$nf == 1} {
-        lassign [pin $name D] xd yd
-        lassign [pin $name S] xs ys
-        set pitch [expr {$xs - $xd}]
-    } else {
-        lassign [pin $name D0] xd yd
-        lassign [pin $name S1] xs ys
-        set pitch [expr {$xs - $xd}]
-    }
+    set labels [expr {$nf == 1 ? {D S} : {D0 S1}}]
+    lassign [pin $name [lindex $labels 0]] xd yd
+    lassign [pin $name [lindex $labels 1]] xs ys
+    set pitch [expr {$xs - $xd}]
     lassign [pin $name G] xg yg
 
     set dy [expr {$nf == 1 ? 0.0 : ($y2 - $y1) / 5.0}]
@@ -138,8 +131,8 @@ proc mos {name generator x y w l nf drain gate source direction} {
     set ysource [expr {$ymid - $dy}]
     set xlast [expr {$xd + $nf * $pitch}]
     for {set i 0} {$i <= $nf} {incr i} {
-        set xs [expr {$xd + $i * $pitch}]
-        if {$i % 2 == 0} { stack $xs $ydrain 1 2 } else { stack $xs $ysource 1 2 }
+        set xstrip [expr {$xd + $i * $pitch}]
+        if {$i % 2 == 0} { stack $xstrip $ydrain 1 2 } else { stack $xstrip $ysource 1 2 }
     }
     set xdrain [expr {$xd - 0.75}]
     set xsource [expr {$xlast + 0.75}]
