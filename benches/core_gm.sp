@@ -13,7 +13,6 @@ xcore vin 0 vref fb gate vout ldo_core
 
 .control
 save fb vgate#branch
-op
 ac dec 10 100 10k
 let gm1_f = real(vgate#branch/v(fb))
 meas ac gm1 find gm1_f at=1e3

@@ -158,7 +158,7 @@ proc mos {name generator x y w l nf drain gate source direction} {
 # plates are joined by one Metal5 sheet. The top plates end in 1.64 um tabs, which rise into a
 # TopMetal1 strap held 1.7 um above the plates, because TopMetal1 needs 1.64 um of space.
 proc cap_array {name x y w nx} {
-    set bbox [place $name cap_cmim 0 0 w $w l $w nx $nx ny $nx]
+    place $name cap_cmim 0 0 w $w l $w nx $nx ny $nx
     move to $x $y
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -345,15 +345,16 @@ lassign [head rf8 top] xt yt
 drop vref $xt $yt
 
 # C_f: top plate on vref through TopMetal1, bottom plate on vss
-set xvref [expr {$xt}]
+set xvref $xt
 set ystrap $cf_y2
 claim metal5 $xvref $yt $ystrap vref
 vbar metal5 $xvref $yt $ystrap 0.8
 stack $xvref $ystrap 5 6
 hbar metal6 $ystrap [expr {$cf_x2 - 1.0}] [expr {$xvref + 1.0}] 2.0
 set xground [expr {$cf_x2 / 2.0}]
-claim metal5 $xground $cf_y2 $track_y(vss) vss
-vbar metal5 $xground [expr {$cf_y2 - 3.0}] $track_y(vss) 0.8
+set yground [expr {$cf_y2 - 3.0}]
+claim metal5 $xground $yground $track_y(vss) vss
+vbar metal5 $xground $yground $track_y(vss) 0.8
 stack $xground $track_y(vss) 4 5
 
 # tracks, with the ports at the left edge
@@ -369,14 +370,13 @@ foreach net $tracks {
 }
 
 # ports and probed nets
-proc port_label {name layer x y} {
-    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name FreeSans 0.2 0 0 0 c $layer
-    port make
-}
 proc net_label {name layer x y} {
     box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name FreeSans 0.2 0 0 0 c $layer
+}
+proc port_label {name layer x y} {
+    net_label $name $layer $x $y
+    port make
 }
 
 port_label vin metal4 0.3 $track_y(vin)
