@@ -17,15 +17,17 @@ ifneq ($(shell KIT='$(KIT)' bash scripts/check_env.sh >&2; echo $$?),0)
 $(error tool or kit check failed)
 endif
 
-.PHONY: all netlist layout check
+.PHONY: all netlist layout model check
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist model
 	signoff sim -j $(JOBS) signoff/dawn_rail.toml $(BENCHES) --corner tt
 
 netlist: $(NETLISTS) build/spice/ldo_core.spice
 
 layout: build/gds/ldo_core.gds
+
+model: build/model/icarus/tb_dawn_rail.vvp build/model/verilator/Vtb_dawn_rail
 
 $(HOME)/.xschem:
 	mkdir -p $@
@@ -54,6 +56,17 @@ build/gds/ldo_core.gds: layout/ldo_core.tcl layout/extblock.py
 	cd $(@D) && env -u DISPLAY magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ldo_core.tcl </dev/null > ldo_core.magic.log 2>&1
 	@test -s $@ || { tail -5 $(@D)/ldo_core.magic.log; echo "error: Magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Real-number model in both simulators. The model bench builds its own copies in its run folder.
+MODEL_SOURCES = model/dawn_rail.sv model/tb_dawn_rail.sv
+
+build/model/icarus/tb_dawn_rail.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+build/model/verilator/Vtb_dawn_rail: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing -j $(JOBS) --top-module tb_dawn_rail -Mdir $(@D) $(MODEL_SOURCES)
 
 check: netlist layout
 	bash tests/run_tests.sh
@@ -91,3 +104,39 @@ crossings: netlist
 	done
 	python3 $(CROSSINGS_SCRIPT) table $(CROSSINGS_CONFIG) build/signoff/crossings build/crossings >build/crossings/crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
+
+# Long records on the model, run outside CI. The model bench runs at each corner first, so that the
+# records take the parameters of that corner's block runs. A record that misses a figure is still
+# written into the table, which says so.
+RECORD_CORNERS = tt slow fast
+
+.PHONY: records
+
+records: netlist layout model
+	rm -rf build/records
+	@for corner in $(RECORD_CORNERS); do \
+		echo "signoff sim signoff/dawn_rail.toml model --corner $$corner"; \
+		signoff sim -j $(JOBS) signoff/dawn_rail.toml model --corner $$corner --out build/records/$$corner; \
+		[ $$? -le 1 ] || exit 1; \
+	done
+	python3 scripts/model_records.py build/records build/records/records.rst
+	cp build/records/records.rst doc/records.rst
+
+# Datasheet tables and plots, outside CI
+# The tables read the last signoff run of both configurations (make check), and the README's results
+# table is rewritten between its markers from the same run. The plots run their own benches.
+DATASHEET = python3 scripts/datasheet_tables.py
+DATASHEET_RUNS = signoff/dawn_rail.toml build/signoff/dawn_rail signoff/ldo_core.toml build/signoff/ldo_core
+
+.PHONY: tables plots
+
+tables:
+	@mkdir -p doc/tables
+	$(DATASHEET) electrical $(DATASHEET_RUNS) --out doc/tables/electrical.rst
+	$(DATASHEET) budget $(DATASHEET_RUNS) --out doc/tables/budget.rst
+	$(DATASHEET) area build/signoff/ldo_core build/spice --out doc/tables/area.rst
+	$(DATASHEET) model build/signoff/dawn_rail --out doc/tables/model.rst
+	$(DATASHEET) readme $(DATASHEET_RUNS) README.md
+
+plots: netlist layout
+	python3 scripts/plots.py plots signoff/plots/plots.toml build/plots doc/plots -j 3

@@ -18,5 +18,19 @@ let high = vecmax(v(vout))
 let low = vecmin(v(vout))
 echo "vout_max = $&high"
 echo "vout_min = $&low"
+
+* line and load, from the two halves of the sweep
+let points = length(v(vout))/2
+let light = v(vout)[0,points - 1]
+let heavy = v(vout)[points,2*points - 1]
+let line_light = vecmax(light) - vecmin(light)
+let line_heavy = vecmax(heavy) - vecmin(heavy)
+let line = line_light*1e3
+if line_heavy > line_light
+  let line = line_heavy*1e3
+end
+let load = vecmax(abs(light - heavy))*1e3
+echo "line_mv = $&line"
+echo "load_mv = $&load"
 .endc
 .end

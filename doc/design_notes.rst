@@ -72,3 +72,23 @@ load undershoot (mV)       72.0 / 73.0  76.7 / 77.7  70.1 / 71.2
 =========================  ===========  ===========  ===========
 
 PSRR is the lowest of its four cases at each corner (5 mA, VIN 2.5 V), and settling is taken at 0 mA. Gm1 read at the core's ports agrees within 0.01% between the two. Nothing that extraction moved needed a repair.
+
+A planted slip that crashed the parameter script
+------------------------------------------------
+
+The first check of pass_tenth (the pass array at a tenth of its fingers, `signoff sim signoff/dawn_rail.toml model --corner slow --at temp=-40,85` in a patched copy) never reached the model. scripts/model_params.py stopped because the pass table gave 9.1 mA at full drive, below a sanity floor of 10 mA, and because 5 mA lay outside the table at the bias VSD. A crash is no catch, so those limits were the wrong kind of check. They judged the design, where they should only catch a broken measurement. The floor is now 1 uA (a device that never turned on), the capacitance ranges are wide enough for a tenth of the device, and a check current beyond the table is noted rather than raised. The VSG grid also runs to 3.6 V now, since the gate floor of about 0.2 V puts VSG above the old 2.6 V end at high VIN. The same copy then read a model dropout of 695.6 mV at -40 C and 790.1 mV at 85 C, which fails model_dropout for the planted reason.
+
+Model undershoot against an ideal load step
+-------------------------------------------
+
+The first model bench stepped an ideal 0.1 to 5 mA current into the model, while the transistors' bench load is the 1:50 NMOS mirror, which sinks about 5.17 mA at its 5 mA setting and has its own edge. At tt the model read 65.4 mV of undershoot against 73.0 mV, a ratio of 0.90 beside a floor of 0.8. The bench now reads the mirror's drain current and VIN from the transistor run through a 0 V sense source and replays both into the model, so the two see the same stimulus. The ratio went to 0.946 at tt and lies between 0.937 and 0.968 over the corners. The VIN ramp is replayed the same way, which also gives the model the mirror's small current while VOUT is still near zero.
+
+Breakpoints a hair past the model's last sample
+-----------------------------------------------
+
+The first model sweep stopped with "time 0.001285 s lies outside the waveform". The hold ends were sums of floating-point steps and came out about 1e-19 s past the breakpoint that the model had written as its last line. Breakpoint times are now rounded to 1 ps, and the waveform lookup accepts a time within 1 ps of either end.
+
+Icarus 12 and the model's testbench
+-----------------------------------
+
+The testbench reads its parameter and stimulus files line by line into SystemVerilog strings. Icarus Verilog 12 cannot take $fgets into a string, so it fails to build the testbench, while Icarus 13 runs it and gives the same CSV as Verilator to the last digit. scripts/check_env.sh now stops with a message when iverilog is older than 13.

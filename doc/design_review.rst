@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second review of the plan added one more case, and a review of the layout and model plan added R10 to R14. The table keeps every case that held, the fix that the design took, and the bench or row that now watches it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second review of the plan added one more case, and a review of the layout and model plan added R10 to R15. The table keeps every case that held, the fix that the design took, and the bench or row that now watches it.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - medium
      - scripts/layout_rules.py derives N+ and the ties as the kit's latch-up deck does and prints the number of N+ regions and the worst distance beside the violations. Its tests include an hv NMOS drawn by the kit's generator with a tie at 15 and at 25 um.
      - Rows latchup_violations, latchup_regions (14) and latchup_distance (6.85 um) on the drawn core, and tests/test_layout_rules.py.
+   * - R15
+     - Every model row is a settled DC figure, so a factor of 2 in Cc, Rz, C2, Gm1 or the VIN coupling passes all of them, while the long records publish settling, overshoot and undershoot from the model. A linear first stage with no tail-current limit, gate swing limits or bias turn-on also regulates from near 0 V on a slow VIN ramp, where the transistors keep VOUT near zero.
+     - medium
+     - The first stage is a tanh that saturates at the tail current, the gate is held between its measured floor and ceiling, and the bias turns on at a measured VIN, below which the start switch holds C_f at zero. Each parameter comes from a block run at the corner. The model bench also runs the 0.1 to 5 mA load step and the 10 us VIN ramp on the model and on the transistors, replaying the transistors' own VIN and load current into the model.
+     - Rows model_undershoot_ratio and model_settle_ratio (0.8 to 1.2 at every corner), and tests/test_model.sh, whose slew, gain, Rz-step and filter checks fail on a factor of 2 in itail, Cc, Rz, C2 or gm1.

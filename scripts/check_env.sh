@@ -4,12 +4,21 @@
 kit=${KIT:-ihp-sg13g2}
 status=0
 
-for tool in ngspice xschem magic signoff python3 make; do
+for tool in ngspice xschem magic signoff python3 make iverilog vvp verilator; do
   if ! command -v "$tool" >/dev/null 2>&1; then
     echo "error: $tool not found on PATH" >&2
     status=1
   fi
 done
+
+# The model's testbench reads its files into SystemVerilog strings, which Icarus reads from version 13 on.
+if command -v iverilog >/dev/null 2>&1; then
+  icarus=$(iverilog -V 2>/dev/null | sed -n 's/^Icarus Verilog version \([0-9]*\).*/\1/p' | head -1)
+  if [ -z "$icarus" ] || [ "$icarus" -lt 13 ]; then
+    echo "error: iverilog on PATH is version ${icarus:-unknown}, and the model needs Icarus Verilog 13 or later" >&2
+    status=1
+  fi
+fi
 
 if [ -z "${PDK_ROOT:-}" ]; then
   echo "error: PDK_ROOT is not set (it must hold the kit $kit)" >&2

@@ -47,6 +47,35 @@ test_crossings_table() {
   bash "$root/tests/test_crossings_table.sh"
 }
 
+# model bench and record measures
+test_model_bench() {
+  need python3 || return 1
+  python3 "$root/tests/test_model_bench.py"
+}
+
+test_model_records() {
+  need python3 || return 1
+  python3 "$root/tests/test_model_records.py"
+}
+
+# model parameter derivation
+test_model_params() {
+  need python3 || return 1
+  python3 "$root/tests/test_model_params.py"
+}
+
+# real-number model in Icarus and Verilator
+test_model() {
+  need iverilog vvp verilator python3 || return 1
+  bash "$root/tests/test_model.sh"
+}
+
+# datasheet tables
+test_datasheet_tables() {
+  need python3 || return 1
+  bash "$root/tests/test_datasheet_tables.sh"
+}
+
 # run all
 passed=0
 failed=0

@@ -1,0 +1,30 @@
+* dawn_rail plot_load_step: VOUT for a 0.1 to 5 mA load step with 1 us edges, written out for the datasheet
+.include ../../spice/dawn_rail.spice
+.param vdd=3.3 ilow=0.1m ihigh=5m
+
+vin vin 0 {vdd}
+vref vref_src 0 1.2
+rref vref_src vref 10k
+xdut vin vref vout 0 dawn_rail
+
+* load, stepped at the mirror input: up at 20 us, down at 60 us
+iset bench nload pwl(0 {ilow/50} 20u {ilow/50} 21u {ihigh/50} 60u {ihigh/50} 61u {ilow/50})
+.include ../load.inc
+
+.control
+save vout @iset[current]
+tran 10n 100u 0 20n
+
+meas tran vout_before_up find v(vout) at=20u
+meas tran vout_low min v(vout) from=20u to=60u
+let undershoot = (vout_before_up - vout_low)*1e3
+echo "undershoot_mv = $&undershoot"
+
+* waveforms on a 10 ns grid, with the load setting as the mirror passes it on
+let load_ma = @iset[current]*50e3
+linearize vout load_ma
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt vout load_ma
+.endc
+.end

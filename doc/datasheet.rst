@@ -1,0 +1,146 @@
+dawn-rail datasheet
+===================
+
+dawn-rail is a capless 1.8 V low-dropout regulator for the analog and I/O rail of a power-management chip, on IHP SG13G2 with sg13_hv devices. It takes VIN from 2.2 to 3.6 V and a 1.2 V reference, and delivers 0 to 5 mA into 100 pF of on-chip cap_cmim. Dropout at 5 mA is about 107 mV in the worst case against the 300 mV that the specification allows. There is no trim and no logic, so every figure below is untrimmed.
+
+The loop has two stages. The error amplifier (an hv NMOS pair with a PMOS mirror load and an NMOS tail) drives the gate of a PMOS common-source pass device, and a Miller capacitor Cc in series with an rppd nulling resistor Rz runs from that gate to VOUT. An rppd divider with R1:R2 = 1:2 closes the loop, and its bleed of about 105 uA sets gm2 at no load. A beta-multiplier reference with a start-up branch biases the amplifier, and an RC filter on the reference input gives a soft start of about 30 us. A switch across the filter capacitor holds it empty until the bias runs, so VOUT cannot overshoot when VREF is already up as VIN rises.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - vin
+     - supply
+     - input supply, 2.2 to 3.6 V
+   * - vref
+     - analog input
+     - 1.2 V reference. The benches feed it through 10 kOhm, and the on-chip filter draws no DC current.
+   * - vout
+     - analog output
+     - regulated 1.8 V, 0 to 5 mA. The 100 pF output capacitor is on chip, and no external capacitor is needed.
+   * - vss
+     - ground
+     - ground and substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VIN
+     - 2.5 to 3.6 V for the ±2% VOUT rows, down to 2.2 V for the ±3% rows
+   * - VREF
+     - 1.2 V through a real source impedance (10 kOhm in every bench)
+   * - load current
+     - 0 to 5 mA
+   * - temperature
+     - -40 to 85 C
+
+Every figure is simulated at three corners. tt is typical MOS and passives at 3.3 V and 27 C. slow is ss MOS with wcs passives at 2.2 V and -40 C, which sets the headroom. fast is ff MOS with bcs passives at 3.6 V and 85 C, which sets the stability. Rows that ask for both temperature ends also run their corner at the other one. Mismatch rows use a fixed-seed run of 40 samples.
+
+Electrical characteristics
+--------------------------
+
+The table below holds every row of the specification and every row that the project adds, each with its limit, the least and greatest figure over the corners, the corner where it is worst, and its source. It comes from ``signoff run signoff/dawn_rail.toml`` and ``signoff run signoff/ldo_core.toml`` on this revision, and both verdicts were SIGNOFF PASS. Source E is the core (bias, error amplifier, Cc with Rz and the reference filter) extracted from its drawn layout, with the pass device, divider and output capacitor as schematics. S is a schematic figure, M a figure of the real-number model and L one of the drawn geometry. The two stretch rows (undershoot and noise) are printed and gate nothing, and both are met.
+
+.. include:: tables/electrical.rst
+
+A few rows need a word. The phase margin is lowest at the fast corner with no load (65.9 degrees), where gm2 is smallest, and PSRR at 100 kHz is lowest at the slow corner at 5 mA and VIN 2.5 V (21.6 dB against 20 dB), because the crossover is lowest there. The bench load is an hv NMOS sink mirrored 1:50 from a bench current, and at its 5 mA setting it sinks about 5.17 mA, so the 5 mA rows run slightly above their load. Some operating points of the regulation, lowvin, loop, psrr and load_step benches are found only through ngspice's transient fallback, which the configuration runs to 300 us. The design notes give the details.
+
+Error budget
+------------
+
+VOUT is 1.5 times the voltage at which the first stage nulls its output current, so every error at FB counts 1.5 times at VOUT. We budget six terms, each tied to one row of the same sign-off run:
+
+- the input offset of the pair and mirror, with the systematic part, from a 40-sample run of the extracted ldo_core alone (bench core_gm, gate held 1.3 V below VIN),
+- the divider ratio from a 40-sample run of ldo_divider alone at VOUT 1.8 V,
+- the finite loop gain from the DC gain of the loop-break probe, as 1.8 V over that gain,
+- line and load regulation from the regulation sweep (VIN 2.5 to 3.6 V at 0 and 5 mA),
+- temperature as the spread of VOUT at -40, 27 and 85 C at the typical corner.
+
+.. include:: tables/budget.rst
+
+The offset and the divider ratio dominate, at about 5 and 4 mV of VOUT. Note that the loop-gain term overlaps with the line and load terms, since both come from the same finite gain, so the linear sum counts part of it twice. The 40-sample regulation runs land between the root-sum-square and the linear sum, and the worst of them (9.3 mV above 1.8 V at the fast corner) uses about a quarter of the ±36 mV that the specification allows.
+
+Area
+----
+
+.. include:: tables/area.rst
+
+.. image:: plots/layout.png
+   :alt: drawn core ldo_core from build/gds/ldo_core.gds
+
+The drawn core holds the C_f (4 x 4 units) and Cc (3 x 3 units) arrays at the bottom, the rppd segments above Cc, then the NMOS row in its substrate-tie ring and the PMOS row in its NWell. The input pair and the mirror are each laid out ABBA with dummies, and the beta multiplier's unit device sits between two pairs of its K = 4 partner.
+
+Real-number model
+-----------------
+
+model/dawn_rail.sv is a real-number SystemVerilog model that runs in Icarus Verilog 13 and Verilator 5 with a fixed step of 2 ns. The reference filter charges C_f through the source and filter resistance, and holds it at zero while VIN is below the bias turn-on. The first stage delivers itail·tanh(gm1·(FB − VREF − vos)/itail) into the gate node, where vos is a table over the gate level and VIN. The slope of vos against the gate level stands for the first stage's output resistance. The gate stays between its measured floor and ceiling, and it sees the core's own capacitance, the pass device's gate capacitances to VIN and VOUT, and the Rz + Cc branch. The pass device is its measured I-V table, which covers saturation and the on-resistance in dropout alike. The output node holds C2, the bleed of the divider and the load. Each step solves the gate and output nodes as one linearly implicit system, which stays stable with the few-nanosecond Rz branch.
+
+Its parameters come from block runs at the same corner inside the model bench (scripts/model_params.py), never from the closed-loop runs that it is compared with. The core is the extracted one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - gm1, itail, vos table, gate floor and ceiling
+     - ldo_core alone, gate held or loaded only by ldo_pass, FB swept about VREF at every VIN from 1.8 to 3.6 V in 0.1 V steps
+   * - vin_on
+     - ldo_core alone, VIN ramped from 0 to 3.3 V in 1 ms, where the start node falls below half of VIN
+   * - Cc, Rz, the core's gate capacitance
+     - impedance into ldo_core's vout port with the gate at AC ground, and into its gate port with vout at AC ground
+   * - R_F, C_f
+     - impedance into ldo_core's vref_in port, bias running
+   * - pass I-V, gate capacitances
+     - ldo_pass alone, VSG and VSD each swept from 0 to 3.6 V in 20 mV steps, and AC at 1 mA
+   * - divider ratio and resistance, C2
+     - ldo_divider and ldo_cout alone
+
+.. include:: tables/model.rst
+
+The model bench (``python3 scripts/model_bench.py``, bench model of signoff/dawn_rail.toml) runs the model in both simulators and the regulator on transistors over VIN 2.5 to 3.6 V in 0.1 V steps at 0, 2.5 and 5 mA. Each model point is read at the end of a 30 us hold, after a check that it moved less than 0.05 mV over the last 5 us. The model's settled VOUT stays within 0.026 mV of the transistors at every corner (rows model_icarus and model_verilator), and the two simulators agree to the last printed digit. The model's own dropout at 5 mA, found as the dropout bench finds it on a VIN ramp from 3.3 to 1.7 V, is 84.9 mV at -40 C and 106.9 mV at 85 C at the slow corner, against 82.4 and 106.6 mV on the transistors.
+
+The same bench runs the 0.1 to 5 mA load step and the 10 us VIN ramp on the transistors, and replays their VIN and load current into the model. The model's undershoot is 0.94 to 0.97 times that of the transistors, and its settling time after the ramp 0.90 to 0.96 times. Both ratios are held between 0.8 and 1.2 by project rows, since the long records below rest on them.
+
+Long records
+~~~~~~~~~~~~
+
+The records that are too long for CI run on the model with ``make records``, which first runs the model bench at each corner for its parameters. The VIN ramp goes from 0 to 3.3 V in 10 ms at 5 mA, and the load sequence has 120 steps with 1 us edges, each held 20 us. It starts with full 0.1 to 5 mA steps, and the later levels are drawn between those ends with a fixed seed.
+
+.. include:: records.rst
+
+Every record meets the figures of the specification that it can be held to, from ``make records`` on this revision (model, Verilator). The slow ramp brings VOUT within 1% of its final value once VIN passes about 1.87 V, with under 0.01% of overshoot, the worst undershoot over the 120 load steps is 72.4 mV at the slow corner, and every settled level lies between 1.7998 and 1.8030 V.
+
+Curves
+------
+
+Every curve below is drawn by scripts/plots.py (``make plots``) from the plot benches of signoff/plots/plots.toml, on the core extracted from its layout. Each title names its bench and corners.
+
+.. image:: plots/loop_gain.png
+   :alt: loop gain and phase at the three corners, 0 and 5 mA
+
+.. image:: plots/psrr.png
+   :alt: PSRR against frequency at tt, 0 and 5 mA
+
+.. image:: plots/startup.png
+   :alt: VOUT during a 0 to 3.3 V VIN ramp in 10 us at the three corners
+
+.. image:: plots/dropout.png
+   :alt: VOUT against VIN at 5 mA, slow corner, -40 and 85 C
+
+.. image:: plots/load_step.png
+   :alt: VOUT for a 0.1 to 5 mA load step with 1 us edges at the three corners
+
+Not yet built
+-------------
+
+Soft-start beyond the reference filter and a power-good comparator are later work, and both stay on the pending list.
