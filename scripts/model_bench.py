@@ -398,6 +398,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError, model_params.ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
