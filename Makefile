@@ -112,7 +112,7 @@ RECORD_CORNERS = tt slow fast
 
 .PHONY: records
 
-records: netlist layout model
+records: netlist layout
 	rm -rf build/records
 	@for corner in $(RECORD_CORNERS); do \
 		echo "signoff sim signoff/dawn_rail.toml model --corner $$corner"; \

@@ -28,6 +28,7 @@ SETTLE_CHECK = 5e-6
 SETTLE_LIMIT = 50e-6
 
 # Load step and VIN ramp as in benches/load_step.sp and benches/startup.sp
+STEP_START = 20e-6
 STEP_LOW = 0.1e-3
 STEP_HIGH = 5e-3
 RAMP_TIME = 10e-6
@@ -271,38 +272,25 @@ def bench_load():
 
 
 def transistor_deck(title, sources, control):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return f"""* model bench, transistors: {title}
-.include {header}
-.include {netlist}
-.global sub!
+    body = f""".global sub!
 {regulator_netlist()}
 
 {sources}
 vref vref_src 0 {VREF}
 rref vref_src vref 10k
 xdut vin vref vout 0 dawn_rail
-{bench_load()}
-.control
-{control}
-.endc
-.end
-"""
+{bench_load()}"""
+    return model_params.deck_text(f"transistors, {title}", body, control)
 
 
 def transistor_sweep(folder):
-    loads = " ".join(f"{i / 50:g}" for i in SWEEP_LOAD)
     step = (SWEEP_LOAD[1] - SWEEP_LOAD[0]) / 50
     deck = transistor_deck(
         "settled VOUT over VIN and load",
         f"vin vin 0 {SWEEP_VIN[0]}\niset bench nload 0",
         f"""save vin vout vsense#branch
 dc vin {SWEEP_VIN[0]} {SWEEP_VIN[-1]} 0.1 iset {SWEEP_LOAD[0] / 50:g} {SWEEP_LOAD[-1] / 50:g} {step:g}
-set wr_singlescale
-set wr_vecnames
-wrdata sweep.txt v(vin) v(vout) vsense#branch
-* loads {loads}""")
+wrdata sweep.txt v(vin) v(vout) vsense#branch""")
     model_params.run_deck(folder, "sweep", deck)
     data = model_params.read_wrdata(folder / "sweep.txt")
     vin, vout, iload = data["v(vin)"], data["v(vout)"], data["vsense#branch"]
@@ -315,8 +303,6 @@ wrdata sweep.txt v(vin) v(vout) vsense#branch
 def transistor_transient(folder, name, sources, stop, step):
     deck = transistor_deck(name, sources, f"""save vin vout vsense#branch
 tran {step:g} {stop:g} 0 {2 * step:g}
-set wr_singlescale
-set wr_vecnames
 wrdata {name}.txt v(vin) v(vout) vsense#branch""")
     model_params.run_deck(folder, name, deck)
     data = model_params.read_wrdata(folder / f"{name}.txt")
@@ -331,16 +317,23 @@ def main():
 
     # transistors
     spice = folder / "transistors"
-    model_params.write_spiceinit(spice)
     points, vout_transistors = transistor_sweep(spice)
-    step_start = 20e-6
+    keep = regulating(points, vout_transistors)
+    if not any(keep):
+        raise RuntimeError("every sweep point is in dropout on the transistors")
+    kept = [k for k, regulates in enumerate(keep) if regulates]
+    if len(kept) < len(points):
+        print(f"{len(points) - len(kept)} of {len(points)} sweep points are in dropout on the transistors "
+              "and are left out", file=sys.stderr)
+    low, high = STEP_LOW / 50, STEP_HIGH / 50
+    edges = [STEP_START, STEP_START + 1e-6, STEP_START + 40e-6, STEP_START + 41e-6]
     step_sources = (f"vin vin 0 {vdd}\n"
-                    f"iset bench nload pwl(0 {STEP_LOW / 50:g} 20u {STEP_LOW / 50:g} 21u {STEP_HIGH / 50:g} "
-                    f"60u {STEP_HIGH / 50:g} 61u {STEP_LOW / 50:g})")
+                    f"iset bench nload pwl(0 {low:g} {edges[0]:g} {low:g} {edges[1]:g} {high:g} "
+                    f"{edges[2]:g} {high:g} {edges[3]:g} {low:g})")
     step_time, step_vin, step_vout, step_iload = transistor_transient(spice, "load_step", step_sources, RECORD_END, 10e-9)
     ramp_sources = f"vin vin 0 pwl(0 0 {RAMP_TIME:g} {RAMP_VIN})\niset bench nload {RAMP_LOAD / 50:g}"
     ramp_time, ramp_vin, ramp_vout, ramp_iload = transistor_transient(spice, "vin_ramp", ramp_sources, RECORD_END, 10e-9)
-    undershoot_transistors = undershoot(step_time, step_vout, step_start, step_start + 40e-6)
+    undershoot_transistors = undershoot(step_time, step_vout, STEP_START, STEP_START + 40e-6)
     settle_transistors = settle_time(ramp_time, ramp_vout)
 
     # model
@@ -348,7 +341,7 @@ def main():
     stimuli = {
         "sweep": breakpoints,
         "dropout": dropout_stimulus(),
-        "load_step": replay_stimulus(step_time, step_vin, step_iload, FIRST_HOLD - step_start),
+        "load_step": replay_stimulus(step_time, step_vin, step_iload, FIRST_HOLD - STEP_START),
         "vin_ramp": replay_stimulus(ramp_time, ramp_vin, ramp_iload),
     }
     results = {}
@@ -363,15 +356,8 @@ def main():
             runs[name] = run_model(simulator, binary, params, path, work / f"{name}.csv", sample,
                                    precharge=name == "vin_ramp")
         sweep = settled_values(runs["sweep"], hold_ends)
-        keep = regulating(points, vout_transistors)
-        if not any(keep):
-            raise RuntimeError("every sweep point is in dropout on the transistors")
-        kept = [k for k, regulates in enumerate(keep) if regulates]
         error, worst = largest_difference([sweep[k] for k in kept], [vout_transistors[k] for k in kept])
         worst = kept[worst]
-        if len(kept) < len(points):
-            print(f"{simulator}: {len(points) - len(kept)} of {len(points)} sweep points are in dropout on the "
-                  "transistors and are left out", file=sys.stderr)
         ramp = runs["dropout"]
         begin = [k for k, t in enumerate(ramp["time"]) if t >= FIRST_HOLD]
         drop = dropout([ramp["vin"][k] for k in begin], [ramp["vout"][k] for k in begin])

@@ -156,7 +156,7 @@ def read_wrdata(path):
 def deck_text(title, body, control):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    return f"""* dawn-rail model parameters: {title}
+    return f"""* dawn-rail model bench: {title}
 .include {header}
 .include {netlist}
 

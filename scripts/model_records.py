@@ -172,13 +172,14 @@ def main(argv):
         print("usage: model_records.py RUNS_FOLDER OUT.rst", file=sys.stderr)
         return 2
     runs, out = Path(argv[0]).resolve(), Path(argv[1])
+    binary = bench.build_model("verilator", runs / "verilator")
     results = {}
     for corner in CORNERS:
         params = runs / corner / "spec" / "model" / corner / "params.txt"
         if not params.exists():
             raise RuntimeError(f"no parameter file {params}: run the model bench at {corner} first")
         work = runs / corner / "records"
-        binary = bench.build_model("verilator", work / "verilator")
+        work.mkdir(parents=True, exist_ok=True)
         results[corner] = record(corner, params, work, binary)
         print(f"{corner}: {results[corner]}", file=sys.stderr)
     out.write_text(table(results, "the model bench (signoff sim signoff/dawn_rail.toml model) at each corner"))
