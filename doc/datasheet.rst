@@ -1,9 +1,9 @@
 dawn-rail datasheet
 ===================
 
-dawn-rail is a capless 1.8 V low-dropout regulator for the analog and I/O rail of a power-management chip, on IHP SG13G2 with sg13_hv devices. It takes VIN from 2.2 to 3.6 V and a 1.2 V reference, and delivers 0 to 5 mA into 100 pF of on-chip cap_cmim. Dropout at 5 mA is about 107 mV in the worst case against the 300 mV that the specification allows. There is no trim and no logic, so every figure below is untrimmed.
+dawn-rail is a capless 1.8 V low-dropout regulator for the analog and I/O rail of a power-management chip, on IHP SG13G2 with sg13_hv devices. It takes VIN from 2.2 to 3.6 V and a 1.2 V reference, and delivers 0 to 5 mA into 100 pF of on-chip cap_cmim. Dropout at 5 mA is 106.6 mV in the worst case (slow corner, 85 C, extracted core, from the sign-off run of this revision named below) against the 300 mV that the specification allows. There is no trim and no logic, so every figure below is untrimmed.
 
-The loop has two stages. The error amplifier (an hv NMOS pair with a PMOS mirror load and an NMOS tail) drives the gate of a PMOS common-source pass device, and a Miller capacitor Cc in series with an rppd nulling resistor Rz runs from that gate to VOUT. An rppd divider with R1:R2 = 1:2 closes the loop, and its bleed of about 105 uA sets gm2 at no load. A beta-multiplier reference with a start-up branch biases the amplifier, and an RC filter on the reference input gives a soft start of about 30 us. A switch across the filter capacitor holds it empty until the bias runs, so VOUT cannot overshoot when VREF is already up as VIN rises.
+The loop has two stages. The error amplifier (an hv NMOS pair with a PMOS mirror load and an NMOS tail) drives the gate of a PMOS common-source pass device, and a Miller capacitor Cc in series with an rppd nulling resistor Rz runs from that gate to VOUT. An rppd divider with R1:R2 = 1:2 closes the loop, and its bleed of about 106 uA (divider bench, schematic, tt) sets gm2 at no load. A beta-multiplier reference with a start-up branch biases the amplifier, and an RC filter on the reference input gives a soft start that settles in 25 to 35 us (row startup_settle, extracted core). A switch across the filter capacitor holds it empty until the bias runs, so VOUT cannot overshoot when VREF is already up as VIN rises.
 
 Pins
 ----

@@ -92,3 +92,13 @@ Icarus 12 and the model's testbench
 -----------------------------------
 
 The testbench reads its parameter and stimulus files line by line into SystemVerilog strings. Icarus Verilog 12 cannot take $fgets into a string, so it fails to build the testbench, while Icarus 13 runs it and gives the same CSV as Verilator to the last digit. scripts/check_env.sh now stops with a message when iverilog is older than 13.
+
+Relative paths in the record script
+-----------------------------------
+
+The first `make records` ran the model bench at all three corners and then stopped in scripts/model_records.py with "No such file or directory: 'build/records/tt/records/verilator/Vtb_dawn_rail'". The script passed relative paths to the model, which runs in its own output folder, so neither the binary nor the parameter file was found from there. The model bench never showed it, because signoff gives it an absolute run folder. Every path that reaches the model is now made absolute first.
+
+Model errors read as a missing unit prefix
+------------------------------------------
+
+signoff refused the first vout_error_icarus_mv and vout_error_verilator_mv of 0.0215 mV, because a figure so far below its 3 mV limit looked like a value printed in volts. The figure is right, so the model bench lists both under as_printed.

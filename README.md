@@ -2,7 +2,7 @@
 
 dawn-rail is a capless 1.8 V low-dropout regulator for the analog and I/O rail of a power-management chip, on IHP SG13G2 with sg13_hv devices. It runs from VIN of 2.2 to 3.6 V and a 1.2 V reference, and delivers 0 to 5 mA into 100 pF of on-chip cap_cmim with 300 mV of dropout at 5 mA. There is no trim and no logic.
 
-The loop is a two-stage Miller amplifier. The error amplifier (an hv NMOS pair with a PMOS mirror load) is the first stage, and the PMOS pass device is the second, so Cc and its nulling resistor Rz run from the pass gate to VOUT. A beta-multiplier bias sets Gm1 through one rppd resistor, and an RC filter on the reference gives a soft start. The divider (R1:R2 = 1:2) draws about 105 uA, which sets gm2 at no load.
+The loop is a two-stage Miller amplifier. The error amplifier (an hv NMOS pair with a PMOS mirror load) is the first stage, and the PMOS pass device is the second, so Cc and its nulling resistor Rz run from the pass gate to VOUT. A beta-multiplier bias sets Gm1 through one rppd resistor, and an RC filter on the reference gives a soft start. The divider (R1:R2 = 1:2) draws about 106 uA (divider bench, schematic, tt), which sets gm2 at no load.
 
 ```
  VREF ──[ldo_reffilt]── vref ────────┐
