@@ -5,9 +5,9 @@ JOBS ?= $(shell nproc)
 BENCHES ?= dc regulation loop psrr iq
 
 XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
-CELLS = ldo_bias ldo_erramp ldo_comp ldo_reffilt ldo_pass ldo_divider ldo_cout
+CELLS = ldo_bias ldo_hold ldo_erramp ldo_comp ldo_reffilt ldo_pg ldo_pass ldo_divider ldo_cout
 NETLISTS = $(CELLS:%=build/spice/%.spice)
-CORE_LEAVES = ldo_bias ldo_erramp ldo_comp ldo_reffilt
+CORE_LEAVES = ldo_bias ldo_hold ldo_erramp ldo_comp ldo_reffilt ldo_pg
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -20,7 +20,7 @@ endif
 .PHONY: all netlist layout model check
 .DELETE_ON_ERROR:
 
-all: netlist model
+all: netlist layout model
 	signoff sim -j $(JOBS) signoff/dawn_rail.toml $(BENCHES) --corner tt
 
 netlist: $(NETLISTS) build/spice/ldo_core.spice
@@ -133,6 +133,7 @@ DATASHEET_RUNS = signoff/dawn_rail.toml build/signoff/dawn_rail signoff/ldo_core
 tables:
 	@mkdir -p doc/tables
 	$(DATASHEET) electrical $(DATASHEET_RUNS) --out doc/tables/electrical.rst
+	$(DATASHEET) corners $(DATASHEET_RUNS) --out doc/tables/corners.rst
 	$(DATASHEET) budget $(DATASHEET_RUNS) --out doc/tables/budget.rst
 	$(DATASHEET) area build/signoff/ldo_core build/spice --out doc/tables/area.rst
 	$(DATASHEET) model build/signoff/dawn_rail --out doc/tables/model.rst

@@ -10,16 +10,20 @@
 vref vref_src 0 1.2
 vfb fb 0 1.4
 vout vout 0 1.8
+vtap pg_tap 0 1.32
+vpgsupply pgsupply 0 1.8
 
 * ramped copy, every node but the reference input at zero at the operating point
 vramp vin_ramp 0 pwl(0 0 {tramp} {vdd})
 rref_ramp vref_src vref_ramp 10k
-xcore_ramp vin_ramp 0 vref_ramp fb gate_ramp vout ldo_core
+xcore_ramp vin_ramp 0 vref_ramp fb pg_tap gate_ramp vout pg_ramp ldo_core
+rpg_ramp pgsupply pg_ramp 100k
 
 * forced copy, at VIN from the operating point
 vrun vin_run 0 {vdd}
 rref_run vref_src vref_run 10k
-xcore_run vin_run 0 vref_run fb gate_run vout ldo_core
+xcore_run vin_run 0 vref_run fb pg_tap gate_run vout pg_run ldo_core
+rpg_run pgsupply pg_run 100k
 
 * The guesses sit near the running state at every corner and are released after the operating point.
 * A guess alone can lose to the zero-current state, for example when the operating point falls back to

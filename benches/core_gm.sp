@@ -9,7 +9,10 @@ rref vref_src vref 10k
 vgate gate 0 {vdd - 1.3}
 vout vout 0 1.8
 vfb fb 0 dc 1.2 ac 1
-xcore vin 0 vref fb gate vout ldo_core
+vtap pg_tap 0 1.32
+xcore vin 0 vref fb pg_tap gate vout pg ldo_core
+vpgsupply pgsupply 0 1.8
+rpg pgsupply pg 100k
 
 .control
 save fb vgate#branch

@@ -2,7 +2,7 @@
 * cells from the sign-off netlist
 
 vout vout 0 1.8
-xdiv vout fb 0 ldo_divider
+xdiv vout fb pg_tap 0 ldo_divider
 
 * substrate tie of the rppd bodies, as in ldo_loop
 xtap 0 sub! ptap1 r=262.8 w=0.78e-6 l=0.78e-6

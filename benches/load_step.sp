@@ -5,14 +5,15 @@
 vin vin 0 {vdd}
 vref vref_src 0 1.2
 rref vref_src vref 10k
-xdut vin vref vout 0 dawn_rail
+xdut vin vref vout 0 pg dawn_rail
+.include pg.inc
 
 * load, stepped at the mirror input: up at 20 us, down at 60 us
 iset bench nload pwl(0 {ilow/50} 20u {ilow/50} 21u {ihigh/50} 60u {ihigh/50} 61u {ilow/50})
 .include load.inc
 
 .control
-save vout
+save vout pg
 tran 10n 100u 0 20n
 meas tran vout_before_up find v(vout) at=20u
 meas tran vout_low min v(vout) from=20u to=60u
@@ -22,5 +23,7 @@ let undershoot = (vout_before_up - vout_low)*1e3
 let overshoot = (vout_high - vout_before_down)*1e3
 echo "undershoot_mv = $&undershoot"
 echo "overshoot_mv = $&overshoot"
+meas tran pg_min min v(pg) from=20u to=100u
+echo "pg_min_v = $&pg_min"
 .endc
 .end

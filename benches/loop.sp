@@ -5,7 +5,8 @@
 vin vin 0 {vdd}
 vref vref_src 0 1.2
 rref vref_src vref 10k
-xdut vin 0 vref vout fb_div fb_amp ldo_loop
+xdut vin 0 vref vout fb_div fb_amp pg ldo_loop
+.include pg.inc
 
 * probe, closed at DC
 * The divider drives it and a MOS gate loads it, so T = -v(fb_div)/v(fb_amp).
@@ -23,14 +24,18 @@ egm_fb fb_gm_dc 0 fb_amp 0 1
 vgm_fb fb_gm fb_gm_dc dc 0 ac 1
 egm_gate gate_gm 0 xdut.gate 0 1
 egm_out out_gm 0 vout 0 1
-xcore_gm vin 0 vref_gm fb_gm gate_gm out_gm ldo_core
+egm_tap tap_gm 0 xdut.pg_tap 0 1
+xcore_gm vin 0 vref_gm fb_gm tap_gm gate_gm out_gm pg_gm ldo_core
+rpg_gm pgsupply pg_gm 100k
 
 rcc_ref vref_src vref_cc 10k
 ecc_fb fb_cc 0 fb_amp 0 1
 ecc_gate gate_cc 0 xdut.gate 0 1
 ecc_out out_cc_dc 0 vout 0 1
 vcc_out out_cc out_cc_dc dc 0 ac 1
-xcore_cc vin 0 vref_cc fb_cc gate_cc out_cc ldo_core
+ecc_tap tap_cc 0 xdut.pg_tap 0 1
+xcore_cc vin 0 vref_cc fb_cc tap_cc gate_cc out_cc pg_cc ldo_core
+rpg_cc pgsupply pg_cc 100k
 
 * C2 on its own
 vcout cout_in 0 dc 0 ac 1

@@ -5,7 +5,8 @@
 vin vin 0 dc {vdd} ac 1
 vref vref_src 0 1.2
 rref vref_src vref 10k
-xdut vin vref vout 0 dawn_rail
+xdut vin vref vout 0 pg dawn_rail
+.include pg.inc
 
 * load
 iset bench nload {iload/50}

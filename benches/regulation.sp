@@ -5,7 +5,8 @@
 vin vin 0 {vdd}
 vref vref_src 0 1.2
 rref vref_src vref 10k
-xdut vin vref vout 0 dawn_rail
+xdut vin vref vout 0 pg dawn_rail
+.include pg.inc
 
 * load, 0 and 5 mA from the second sweep (iset 0 and 100 uA)
 iset bench nload 0

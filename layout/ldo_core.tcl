@@ -64,25 +64,27 @@ proc pin {name label} {
     return [list $x $y]
 }
 
-# vertical registry: layer x y1 y2 net, checked for shorts
+# vertical registry: layer x y1 y2 net width, checked for shorts
+# Two verticals keep 0.3 um between their edges, which clears the via pads at their ends.
 set verticals {}
-proc claim {layer x y1 y2 net} {
+proc claim {layer x y1 y2 net {width 0}} {
     global verticals
+    if {$width == 0} { set width [expr {$layer eq "metal3" ? 0.4 : 0.8}] }
     set lo [expr {min($y1, $y2)}]
     set hi [expr {max($y1, $y2)}]
     foreach v $verticals {
-        lassign $v vlayer vx vlo vhi vnet
+        lassign $v vlayer vx vlo vhi vnet vwidth
         if {$vlayer ne $layer || $vnet eq $net} continue
-        set clearance [expr {$layer eq "metal3" ? 0.7 : 1.2}]
+        set clearance [expr {($width + $vwidth) / 2.0 + 0.3}]
         if {abs($vx - $x) < $clearance && $lo < $vhi + 0.6 && $vlo < $hi + 0.6} {
             error "$layer vertical of $net at x=$x collides with $vnet at x=$vx"
         }
     }
-    lappend verticals [list $layer $x $lo $hi $net]
+    lappend verticals [list $layer $x $lo $hi $net $width]
 }
 
 # channel tracks, bottom to top
-set tracks {vss nsd nsrc tail fb vref nbias start pbias d1 gate vin}
+set tracks {vss nsd nsrc tail fb vref rf0 nbias start pbias d1 gate vin}
 set supplies {vss vin}
 array set track_y {}
 array set track_x {}
@@ -126,7 +128,8 @@ proc mos {name generator x y w l nf drain gate source direction} {
     set pitch [expr {$xs - $xd}]
     lassign [pin $name G] xg yg
 
-    set dy [expr {$nf == 1 ? 0.0 : ($y2 - $y1) / 5.0}]
+    # Narrow fingers keep their two bars 1 um apart, clear of the gate bars above and below.
+    set dy [expr {$nf == 1 ? 0.0 : min(($y2 - $y1) / 5.0, max(0.5, $w / 4.0))}]
     set ydrain [expr {$ymid + $dy}]
     set ysource [expr {$ymid - $dy}]
     set xlast [expr {$xd + $nf * $pitch}]
@@ -139,16 +142,17 @@ proc mos {name generator x y w l nf drain gate source direction} {
     set lastsource [expr {$nf % 2 == 1 ? $xlast : $xlast - $pitch}]
     hbar metal2 $ydrain $xdrain [expr {$nf == 1 ? $xd : $xlast - ($nf % 2) * $pitch}] 0.4
     hbar metal2 $ysource [expr {$xd + $pitch}] $xsource 0.4
+    # The via's pad is moved off the gate bar's inner edge, where it would come within 0.18 um of
+    # the source and drain strips of short devices.
+    set yg [expr {$yg > $ymid ? $yg + 0.12 : $yg - 0.12}]
     stack $xg $yg 1 2
 
-    if {$direction eq "up"} {
-        rise $drain $xdrain $ydrain
-        rise $source $xsource $ysource
-        rise $gate $xg $yg
-    } else {
-        drop $drain $xdrain $ydrain
-        drop $source $xsource $ysource
-        drop $gate $xg $yg
+    foreach {net xt yt} [list $drain $xdrain $ydrain $source $xsource $ysource $gate $xg $yg] {
+        switch $direction {
+            up { rise $net $xt $yt }
+            down { drop $net $xt $yt }
+            default { request $direction $net $xt $yt }
+        }
     }
     return $bbox
 }
@@ -268,9 +272,9 @@ foreach net $tracks {
 }
 set channel_top [expr {$y - 0.6}]
 
-# a row of MOS devices from x = 3 um, returning its right edge and its top
-proc mos_row {generator direction y gap devices} {
-    set x 3.0
+# a row of MOS devices from x0, returning its right edge and its top
+proc mos_row {generator direction y gap devices {x0 3.0}} {
+    set x $x0
     set top $y
     foreach {name w l nf drain gate source} $devices {
         lassign [mos $name $generator $x $y $w $l $nf $drain $gate $source $direction] x1 y1 x2 y2
@@ -296,7 +300,6 @@ lassign [mos_row sg13_hv_nmos up $nmos_y 2.2 {
     mb      10 2   10 start nbias vss
     ms      1  1   1  pbias start nsd
     md      1  1   1  nsd   nsd   vss
-    msw     1  0.6 1  vref  start vss
 }] nmos_right
 
 # substrate ties around the NMOS row, within 20 um of every N+ area
@@ -336,11 +339,121 @@ set xtie [expr {$pmos_right + 1.4}]
 stack $xtie [expr {$pmos_y - 1.6}] 1 2
 drop vin $xtie [expr {$pmos_y - 1.6}]
 
+# second island: hold, the reference filter's switches and tracking, power-good
+# Its PMOS row sits above the first one and rises on Metal3 to a second channel, and its NMOS row
+# above that channel drops to it on narrow Metal5. Terminals are collected first, and the channel's
+# levels are handed out afterwards, so that nets whose spans do not overlap share a level.
+set requests {}
+proc request {kind net x y} {
+    global requests
+    lappend requests [list $kind $net $x $y]
+}
+
+set pmos2_y [expr {$pmos_top + 7.0}]
+lassign [mos_row sg13_hv_pmos up2 $pmos2_y 3.0 {
+    mload_t   2  4   1  trk_sense  trk_sense  vin
+    mcopy_t   2  4   1  trk_excess trk_sense  vin
+    mexcess_t 2  4   1  trk_excess trk_excess vin
+    mturn_t   2  4   1  trk_pull   trk_excess vin
+    msx       1  4   1  absent     pbias      vin
+    msp       10 4   1  hold_src   pbias      vin
+    msw_hold  1  1   1  release    absent     hold_src
+    mhp       1  0.5 1  hold       release    vin
+    mnp       8  8   1  hold_n     hold       vin
+    mpu       5  0.4 8  gate       hold_n     vin
+    mla       2  2   3  tap_side   tap_side   vin
+    mxa       2  2   5  tap_side   ref_side   vin
+    mxb       2  2   5  ref_side   tap_side   vin
+    mlb       2  2   3  ref_side   ref_side   vin
+    msense    2  2   1  pg_sense   tap_side   vin
+    mup       2  2   3  pg_off     ref_side   vin
+}] pmos2_right pmos2_top
+set well2 [list 1.0 [expr {$pmos2_y - 1.6}] [expr {$pmos2_right + 2.0}] [expr {$pmos2_top + 1.6}]]
+lassign $well2 x1 y1 x2 y2
+rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+tie_ring hvnsc hvnsd {*}$well2
+stack [expr {$x2 - 0.6}] $y2 1 2
+request up2 vin [expr {$x2 - 0.6}] $y2
+
+# The series switch has its bulk on vref_in, so that no junction conducts from vref_in to VIN
+# while VIN is below VREF. It sits in a well of its own.
+set xseries [expr {$x2 + 6.0}]
+lassign [mos mseries sg13_hv_pmos $xseries $pmos2_y 5 0.5 2 rf0 hold vref_in up2] x1 y1 x2 y2
+set series_well [list [expr {$x1 - 1.6}] [expr {$pmos2_y - 1.6}] [expr {$x2 + 1.6}] [expr {$pmos2_top + 1.6}]]
+lassign $series_well x1 y1 x2 y2
+rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+tie_ring hvnsc hvnsd {*}$series_well
+stack [expr {$x2 - 0.6}] $y2 1 2
+request up2 vref_in [expr {$x2 - 0.6}] $y2
+set island_right [expr {$x2 + 2.0}]
+
+# second channel, levels above a VIN track
+set channel2_base [expr {$pmos2_top + 6.0}]
+set levels2 15
+set level_pitch 1.3
+set channel2_vin [expr {$channel2_base + 0.8}]
+set channel2_first [expr {$channel2_base + 2.6}]
+set channel2_vss [expr {$channel2_first + $levels2 * $level_pitch + 0.8}]
+set nmos2_y [expr {$channel2_vss + 4.6}]
+
+lassign [mos_row sg13_hv_nmos down2 $nmos2_y 3.0 {
+    mshunt    1  0.6  1  vref       hold       vss
+    mtail_t   10 2    1  trk_tail   nbias      vss
+    mfb_t1    1  2    1  trk_sense  fb         trk_tail
+    mfb_t2    1  2    1  trk_sense  fb         trk_tail
+    mfb_t3    1  2    1  trk_sense  fb         trk_tail
+    mref_t    2  4    1  trk_excess vref       trk_tail
+    mdiode_t  1  2    1  trk_pull   trk_pull   vss
+    mpull_1   1  2    1  vref       trk_pull   vss
+    mpull_2   1  2    1  vref       trk_pull   vss
+    mpull_3   1  2    1  vref       trk_pull   vss
+    mpull_4   1  2    1  vref       trk_pull   vss
+    mpull_5   1  2    1  vref       trk_pull   vss
+    mpull_6   1  2    1  vref       trk_pull   vss
+    mpull_7   1  2    1  vref       trk_pull   vss
+    mpull_8   1  2    1  vref       trk_pull   vss
+    mref_h    1  8    1  absent     vref_in    vss
+    msk       2  2    1  release    nbias      vss
+    mst       2  1    1  release    start      vss
+    mhn       1  8    1  hold       release    hold_tail
+    mht       10 2    1  hold_tail  nbias      vss
+    mnn       4  0.45 1  hold_n     hold       vss
+    mtap_a    10 2    1  tap_side   pg_tap     pg_tail
+    mref_pa   10 2    1  ref_side   vref_in    pg_tail
+    mt_pg     10 2    1  pg_tail    nbias      vss
+    mref_pb   10 2    1  ref_side   vref_in    pg_tail
+    mtap_b    10 2    1  tap_side   pg_tap     pg_tail
+    mdiode_pg 2  2    1  pg_sense   pg_sense   vss
+    mdown     2  2    16 pg_off     pg_sense   vss
+    mpg       5  0.5  4  pg         pg_off     vss
+    mhold_pg  5  0.5  1  pg         hold       vss
+}] nmos2_right nmos2_top
+set ring2_bottom [expr {$nmos2_y - 1.8}]
+set ring2_top [expr {$nmos2_top + 1.8}]
+tie_ring hvpsc hvpsd $ring_x1 $ring2_bottom [expr {$nmos2_right + 1.8}] $ring2_top
+foreach xtie [list $ring_x1 [expr {$nmos2_right + 1.8}]] {
+    stack $xtie $ring2_bottom 1 2
+    request down2 vss $xtie $ring2_bottom
+}
+set island_right [expr {max($island_right, $nmos2_right + 3.8)}]
+
+# nets that both channels carry, joined by Metal5 straps right of the second island
+set strap_nets {vin vss nbias pbias start vref fb gate rf0}
+puts "island rows end at [format %.1f $pmos2_right] (PMOS) and [format %.1f $nmos2_right] (NMOS)"
+set strap_x [expr {$island_right + 1.0}]
+array set strap_at {}
+foreach net $strap_nets {
+    set strap_at($net) $strap_x
+    set strap_x [expr {$strap_x + 2.4}]
+}
+
 # passives meet their tracks
 lassign [head rb1 top] xt yt
 drop nsrc $xt $yt
 lassign [head rz1 top] xt yt
 drop gate $xt $yt
+lassign [head rf1 top] xt yt
+drop rf0 $xt $yt
 lassign [head rf8 top] xt yt
 drop vref $xt $yt
 
@@ -357,8 +470,9 @@ claim metal5 $xground $yground $track_y(vss) vss
 vbar metal5 $xground $yground $track_y(vss) 0.8
 stack $xground $track_y(vss) 4 5
 
-# tracks, with the ports at the left edge
-set core_right [expr {max($ring_x2, $res_right, $cc_x2) + 2.0}]
+# first channel: straps and tracks, with the ports at the left edge
+set core_right [expr {max($ring_x2, $res_right, $cc_x2, $island_right, $strap_x) + 4.0}]
+foreach net $strap_nets { track_extend $net $strap_at($net) }
 foreach net $tracks {
     if {[llength $track_x($net)] == 0} continue
     set xs [lsort -real $track_x($net)]
@@ -367,6 +481,78 @@ foreach net $tracks {
     if {$net in {vss vin fb gate}} { set left 0 }
     set width [expr {$net in $supplies ? 2.0 : 0.5}]
     hbar metal4 $track_y($net) $left $right $width
+}
+
+# second channel: spans of every net, with the straps, the VOUT strap and the ports at the left edge
+set vout_x [expr {$core_right - 1.5}]
+set ports2 {vref_in pg_tap pg}
+array set span {}
+foreach item $requests {
+    lassign $item kind net x y
+    lappend span($net) $x
+}
+foreach net $strap_nets { lappend span($net) $strap_at($net) }
+lappend span(vout) $vout_x
+foreach net $ports2 { lappend span($net) 0 }
+
+# levels: each net takes the lowest level whose last span ends 1.6 um before it begins
+set spans {}
+foreach net [array names span] {
+    if {$net in $supplies} continue
+    set xs [lsort -real $span($net)]
+    lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
+}
+set level_ends {}
+array set track2_y {}
+foreach item [lsort -real -index 1 $spans] {
+    lassign $item net left right
+    set level -1
+    for {set i 0} {$i < [llength $level_ends]} {incr i} {
+        if {[lindex $level_ends $i] + 1.6 < $left} { set level $i; break }
+    }
+    if {$level < 0} {
+        set level [llength $level_ends]
+        lappend level_ends $right
+    } else {
+        lset level_ends $level $right
+    }
+    if {$level >= $levels2} { error "second channel needs more than $levels2 levels at $net" }
+    set track2_y($net) [expr {$channel2_first + $level * $level_pitch}]
+}
+puts "second channel: [llength $level_ends] of $levels2 levels"
+set track2_y(vin) $channel2_vin
+set track2_y(vss) $channel2_vss
+
+foreach item $requests {
+    lassign $item kind net x y
+    set ty $track2_y($net)
+    if {$kind eq "up2"} {
+        claim metal3 $x $y $ty $net
+        stack $x $y 2 3
+        vbar metal3 $x $y $ty 0.4
+        stack $x $ty 3 4
+    } else {
+        claim metal5 $x $y $ty $net 0.4
+        stack $x $y 2 5
+        vbar metal5 $x $y $ty 0.4
+        stack $x $ty 4 5
+    }
+}
+foreach net [array names span] {
+    set xs [lsort -real $span($net)]
+    set left [expr {[lindex $xs 0] - 0.4}]
+    set right [expr {[lindex $xs end] + 0.4}]
+    if {$net in $supplies} { set left 0 }
+    set width [expr {$net in $supplies ? 2.0 : 0.5}]
+    hbar metal4 $track2_y($net) [expr {max($left, 0)}] $right $width
+}
+
+foreach net $strap_nets {
+    set x $strap_at($net)
+    claim metal5 $x $track_y($net) $track2_y($net) $net
+    stack $x $track_y($net) 4 5
+    vbar metal5 $x $track_y($net) $track2_y($net) 0.8
+    stack $x $track2_y($net) 4 5
 }
 
 # ports and probed nets
@@ -383,19 +569,22 @@ port_label vin metal4 0.3 $track_y(vin)
 port_label vss metal4 0.3 $track_y(vss)
 port_label fb metal4 0.3 $track_y(fb)
 port_label gate metal4 0.3 $track_y(gate)
+foreach net $ports2 { port_label $net metal4 0.3 $track2_y($net) }
 
-lassign [head rf1 top] xt yt
-hbar metal2 $yt $xt $core_right 0.4
-port_label vref_in metal2 [expr {$core_right - 0.3}] $yt
-
+# VOUT: the Cc plate's strap runs to the right edge and up to the second channel
 set yvout [expr {($cc_y1 + $cc_y2) / 2.0}]
 hbar metal5 $yvout [expr {$cc_x2 - 1.0}] $core_right 2.0
+claim metal5 $vout_x $yvout $track2_y(vout) vout
+vbar metal5 $vout_x $yvout $track2_y(vout) 0.8
+stack $vout_x $track2_y(vout) 4 5
 port_label vout metal5 [expr {$core_right - 0.3}] $yvout
 
 foreach net {nbias pbias start vref} {
     set xs [lsort -real $track_x($net)]
     net_label $net metal4 [lindex $xs 0] $track_y($net)
 }
+set xs [lsort -real $span(hold)]
+net_label hold metal4 [lindex $xs 0] $track2_y(hold)
 
 # output, into the working folder
 gds write ldo_core.gds

@@ -365,6 +365,60 @@ def write_electrical(runs, out):
     return not_run
 
 
+# corners
+CORNERS = ("tt", "slow", "fast")
+CORNERS_HEADER = ["Row", "Limit", *CORNERS, "Source"]
+CORNER_NAME = re.compile(r"([A-Za-z_]+)\b")
+
+
+def corner_of(row, where):
+    match = CORNER_NAME.match(where)
+    if not match or match.group(1) not in CORNERS:
+        raise TableError(f"row {row['name']}: {where!r} does not begin with a corner of {', '.join(CORNERS)}")
+    return match.group(1)
+
+
+def corner_worst(row, entries):
+    """The worst figure of a row at each corner at which it ran."""
+    worst = {}
+    for entry in entries:
+        corner = corner_of(row, entry["where"])
+        held = worst.get(corner)
+        if held is None or margin(row, entry["value"]) < margin(row, held):
+            worst[corner] = entry["value"]
+    return worst
+
+
+def corner_rows(runs):
+    body = []
+    for run in runs:
+        for row in run.config.rows:
+            if not row["locked"]:
+                continue
+            entries = run.values.get(row["name"])
+            if not entries and run.not_run(row):
+                body.append([row_label(row), limit_text(row), "not run", "", "", source_of(row)])
+                continue
+            if not entries:
+                raise TableError(f"row {row['name']} has a bench in {run.config.path} but no value in {run.report['dir']}/spec/values.csv")
+            check_source(run, row, entries)
+            worst = corner_worst(row, entries)
+            unit = row.get("unit", "")
+            cells = [with_unit(number(worst[corner]), unit) if corner in worst else "-" for corner in CORNERS]
+            body.append([row_label(row), limit_text(row), *cells, source_of(row)])
+    return body
+
+
+def write_corners(runs, out):
+    text = [".. " + generated_by(runs), ""]
+    text += simple_table(CORNERS_HEADER, corner_rows(runs))
+    note = ("Each column gives the row's worst figure at that corner, over the loads, supplies, temperatures and "
+            "samples that the row names, and a dash marks a corner at which the row does not run. The corners are "
+            "tt (3.3 V, 27 C), slow (ss, 2.2 V, -40 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives).")
+    text += ["", escape(note)]
+    out.write("\n".join(text) + "\n")
+
+
 def readme_block(runs):
     body, not_run, missed = electrical_rows(runs)
     lines = [f"<!-- {generated_by(runs)} -->", ""]
@@ -699,7 +753,7 @@ def report_not_run(not_run):
 def main(argv):
     parser = argparse.ArgumentParser(prog="datasheet_tables.py")
     commands = parser.add_subparsers(dest="command", required=True)
-    for command in ("electrical", "budget", "readme"):
+    for command in ("electrical", "corners", "budget", "readme"):
         sub = commands.add_parser(command)
         sub.add_argument("config")
         sub.add_argument("run_dir")
@@ -728,6 +782,8 @@ def main(argv):
         runs = [Run(args.config, args.run_dir), Run(args.core_config, args.core_run_dir)]
         if args.command == "electrical":
             report_not_run(emit(write_electrical, args.out, runs))
+        elif args.command == "corners":
+            emit(write_corners, args.out, runs)
         elif args.command == "budget":
             emit(write_budget, args.out, runs)
         else:

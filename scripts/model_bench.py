@@ -263,6 +263,11 @@ def regulator_netlist():
     return "\n".join(text)
 
 
+def bench_pg():
+    """benches/pg.inc, the next stage's pull-up on PG."""
+    return (ROOT / "benches" / "pg.inc").read_text()
+
+
 def bench_load():
     """benches/load.inc with a sense source between VOUT and the sink, so that the load current is read."""
     text = (ROOT / "benches" / "load.inc").read_text()
@@ -278,7 +283,8 @@ def transistor_deck(title, sources, control):
 {sources}
 vref vref_src 0 {VREF}
 rref vref_src vref 10k
-xdut vin vref vout 0 dawn_rail
+xdut vin vref vout 0 pg dawn_rail
+{bench_pg()}
 {bench_load()}"""
     return model_params.deck_text(f"transistors, {title}", body, control)
 

@@ -24,6 +24,13 @@ PASS_VSD = (0.0, 0.02, 181)
 SWING = 0.3
 WINDOW = 0.4
 
+# The core's PG comparator reads pg_tap at its share of VOUT = 1.8 V, so PG is good in every block run.
+PG_TAP = VOUT * 11 / 15
+
+# fb well below VREF trips the reference filter's tracking, which pulls C_f down towards fb, so the
+# first stage is read with its filtered reference held at VREF.
+HELD_REFERENCE = f"vfilt xcore.vref 0 {VREF:g}"
+
 # The transfer sweep steps fb as SINH_SCALE*sinh(x), so that its steps are about 12 uV near balance,
 # where the gain is highest, and a few mV out at the edges of the window.
 SINH_SCALE = 0.5e-3
@@ -420,7 +427,10 @@ def core_swing(folder):
     body = f"""{core_sources(first)}
 vfb fb 0 {VREF - SWING:g}
 vout vout 0 {VOUT:g}
-xcore vin 0 vref_in fb gate vout ldo_core
+{HELD_REFERENCE}
+vtap pg_tap 0 {PG_TAP:g}
+vpg pg 0 0
+xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core
 xpass vin gate vout ldo_pass"""
     control = f"""save vin gate
 dc vin {first:g} {last:g} {step:g}
@@ -455,7 +465,10 @@ def core_stage(folder, vin, gate):
 vgate gate 0 {gate:.6f}
 vfb fb 0 {VREF:g}
 vout vout 0 {VOUT:g}
-xcore vin 0 vref_in fb gate vout ldo_core"""
+{HELD_REFERENCE}
+vtap pg_tap 0 {PG_TAP:g}
+vpg pg 0 0
+xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core"""
     control = f"""save vgate#branch
 dc vfb {VREF - SWING:g} {VREF + SWING:g} {STAGE_STEP:g}
 wrdata core_stage.txt vgate#branch"""
@@ -486,7 +499,10 @@ def core_transfer(folder):
 vx x 0 0
 bfb fb 0 v = {VREF:g} + {SINH_SCALE:g}*sinh(v(x))*(1 - 2*odd(v(vin)))
 vout vout 0 {VOUT:g}
-xcore vin 0 vref_in fb gate vout ldo_core
+{HELD_REFERENCE}
+vtap pg_tap 0 {PG_TAP:g}
+vpg pg 0 0
+xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core
 xpass vin gate vout ldo_pass"""
     control = f"""save vin fb gate
 dc vx {-reach:.4f} {reach:.4f} {SINH_STEP:g} vin {first:g} {last:g} {step:g}
@@ -525,7 +541,9 @@ def core_ac(folder, vin, gate, fb):
 vgate gate 0 dc {gate:.6f} ac 0
 vout vout 0 dc {VOUT:g} ac 0
 vfb fb 0 {fb:.9f}
-xcore vin 0 vref_in fb gate vout ldo_core"""
+vtap pg_tap 0 {PG_TAP:g}
+vpg pg 0 0
+xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core"""
     control = """save vout#branch vgate#branch vref#branch vref_in
 alter vout acmag = 1
 ac dec 10 10 100meg
@@ -575,7 +593,9 @@ vref vref_src 0 {VREF:g}
 rref vref_src vref_in {RSOURCE:g}
 vfb fb 0 0
 vout vout 0 0
-xcore vin 0 vref_in fb gate vout ldo_core
+vtap pg_tap 0 {PG_TAP:g}
+vpg pg 0 0
+xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core
 xpass vin gate vin ldo_pass"""
     control = f"""save vin xcore.start xcore.vref
 tran {RAMP_STEP:g} {RAMP_TIME:g} 0 {RAMP_STEP:g}
@@ -688,7 +708,7 @@ xpass pvin pgate pout ldo_pass
 
 * divider, with the substrate tie of the regulator
 vdv dvout 0 dc {VOUT:g} ac 0
-xdiv dvout dfb 0 ldo_divider
+xdiv dvout dfb dtap 0 ldo_divider
 xtap 0 sub! ptap1 r=262.8 w=0.78e-6 l=0.78e-6
 
 * output capacitor

@@ -107,6 +107,46 @@ test_not_run_row() {
   grep -q 'not run: model_icarus' <<<"$stderr" || { echo "not listed on stderr: $stderr"; return 1; }
 }
 
+# corner table
+# one row's line of the corner table, squeezed to single spaces
+corner_line() {
+  tables corners "${2:-$case_dir}" 2>/dev/null | grep -E "^$1 " | tr -s ' '
+}
+
+test_known_corners() {
+  tables corners >"$scratch/corners.rst" || return 1
+  diff -u "$case_dir/expected/corners.rst" "$scratch/corners.rst"
+}
+
+test_corner_worst_of_min_row_in_both_orders() {
+  # tt holds 69.7 deg at 0 mA and 94.6 deg at 5 mA
+  [[ "$(corner_line phase_margin)" == *" 69.7 deg 74.4 deg 65.9 deg E" ]] || { corner_line phase_margin; return 1; }
+  moved_first 'phase_margin,tt iload=0.005,'
+  [[ "$(corner_line phase_margin "$scratch/case")" == *" 69.7 deg 74.4 deg 65.9 deg E" ]]
+}
+
+test_corner_worst_of_3sigma_max_row_in_both_orders() {
+  # tt holds the bounds 1.796 and 1.808 V, and the higher one is worst against a maximum
+  [[ "$(corner_line vout_high)" == *" 1.808 V 1.806 V 1.8093 V E" ]] || { corner_line vout_high; return 1; }
+  garbled run/spec/values.csv '/^vout_high,"tt, 3sigma of 40 samples",1.796,/{h;d};/^vout_high,"tt, 3sigma of 40 samples",1.808,/G'
+  grep -n '^vout_high,"tt' "$scratch/case/run/spec/values.csv"
+  [[ "$(corner_line vout_high "$scratch/case")" == *" 1.808 V 1.806 V 1.8093 V E" ]]
+}
+
+test_corner_row_at_one_corner() {
+  [[ "$(corner_line dropout)" == *" at most 300 mV - 106.6 mV - E" ]] || { corner_line dropout; return 1; }
+}
+
+test_corner_unknown_corner_is_refused() {
+  garbled run/spec/values.csv 's/^phase_margin,slow iload=0,/phase_margin,typical iload=0,/'
+  refused corners
+}
+
+test_corners_without_values() {
+  garbled run/spec/values.csv remove
+  refused corners
+}
+
 # budget
 test_budget_sum_and_rss() {
   # terms 3.00, 1.80, 1.80, 0.50, 1.20 and 2.50 mV

@@ -5,7 +5,8 @@
 vin vin 0 {vdd}
 vref vref_src 0 1.2
 rref vref_src vref 10k
-xdut vin vref vout 0 dawn_rail
+xdut vin vref vout 0 pg dawn_rail
+.include ../pg.inc
 
 * load, stepped at the mirror input: up at 20 us, down at 60 us
 iset bench nload pwl(0 {ilow/50} 20u {ilow/50} 21u {ihigh/50} 60u {ihigh/50} 61u {ilow/50})

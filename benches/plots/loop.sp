@@ -5,7 +5,8 @@
 vin vin 0 {vdd}
 vref vref_src 0 1.2
 rref vref_src vref 10k
-xdut vin 0 vref vout fb_div fb_amp ldo_loop
+xdut vin 0 vref vout fb_div fb_amp pg ldo_loop
+.include ../pg.inc
 
 * probe, closed at DC
 * The divider drives it and a MOS gate loads it, so T = -v(fb_div)/v(fb_amp).

@@ -10,7 +10,8 @@ vin vin 0 pwl(0 0 10u {vdd})
 .param vref_edge={max(tvref, 1n)}
 vref vref_src 0 pwl(0 {vref_start} {vref_edge} {vref_start} {vref_edge + 1u} 1.2)
 rref vref_src vref 10k
-xdut vin vref vout 0 dawn_rail
+xdut vin vref vout 0 pg dawn_rail
+.include ../pg.inc
 
 * load
 iset bench nload {iload/50}

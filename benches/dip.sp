@@ -1,0 +1,53 @@
+* dawn_rail dip: VIN falls from 3.3 V to {vdip} in 5 us, stays 20 us and returns in 10 us
+.include ../spice/dawn_rail.spice
+.param iload=0 vdip=1.6
+* PG's falling threshold in VOUT, as designed (pg bench, typical corner). Where a sample trips
+* lower, VOUT's further fall counts against the delay, so the figure errs on the strict side.
+.param vout_pgfall=1.61
+.csparam vout_pgfall={vout_pgfall}
+
+* The dip starts at 20 us and VIN is back at 3.3 V at 55 us, at every corner.
+vin vin 0 pwl(0 3.3 20u 3.3 25u {vdip} 45u {vdip} 55u 3.3)
+vref vref_src 0 1.2
+rref vref_src vref 10k
+xdut vin vref vout 0 pg dawn_rail
+.include pg.inc
+
+* load
+iset bench nload {iload/50}
+.include load.inc
+
+.control
+save vout pg
+tran 10n 160u 0 20n
+
+* overshoot above the settled VOUT, which is taken just before the dip
+meas tran vout_settled find v(vout) at=20u
+meas tran vout_peak max v(vout) from=20u to=160u
+let overshoot = (vout_peak - vout_settled)/vout_settled*100
+echo "dip_overshoot_pct = $&overshoot"
+
+* recovery: last time VOUT is more than 1% from its settled value, after VIN is back at 55 us
+let late = time ge 55u
+let outside = abs(v(vout) - vout_settled) gt 0.01*vout_settled
+let last_out = vecmax(time*outside*late)
+let recovery = (last_out - 55u)*1e6*(last_out gt 55u)
+echo "dip_recovery_us = $&recovery"
+
+* PG delay: from VOUT falling below PG's falling threshold to PG below 0.4 V, in the dip only
+* A dip whose VOUT stays above the threshold prints nothing, and the rows name only dips that cross.
+let in_dip = (time ge 20u) * (time le 55u)
+let below = in_dip * (v(vout) lt vout_pgfall)
+let t_below = vecmin(time + (1 - below))
+if t_below lt 1
+  let pg_low = (time ge t_below) * (v(pg) lt 0.4)
+  let t_pg_low = vecmin(time + (1 - pg_low))
+  if t_pg_low lt 1
+    let delay = (t_pg_low - t_below)*1e6
+    echo "pg_dip_us = $&delay"
+  else
+    echo "Error: PG never fell below 0.4 V after VOUT fell below $&vout_pgfall V"
+  end
+end
+.endc
+.end
