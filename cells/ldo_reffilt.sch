@@ -68,14 +68,6 @@ N 220 -110 220 -130 {}
 N 220 -50 220 -30 {}
 N 180 -80 160 -80 {}
 N 220 -80 240 -80 {}
-N 340 -110 340 -130 {}
-N 340 -50 340 -30 {}
-N 300 -80 280 -80 {}
-N 340 -80 360 -80 {}
-N 460 -110 460 -130 {}
-N 460 -50 460 -30 {}
-N 420 -80 400 -80 {}
-N 460 -80 480 -80 {}
 N 580 -110 580 -130 {}
 N 580 -50 580 -30 {}
 N 540 -80 520 -80 {}
@@ -92,34 +84,6 @@ N 940 -110 940 -130 {}
 N 940 -50 940 -30 {}
 N 900 -80 880 -80 {}
 N 940 -80 960 -80 {}
-N 1060 -110 1060 -130 {}
-N 1060 -50 1060 -30 {}
-N 1020 -80 1000 -80 {}
-N 1060 -80 1080 -80 {}
-N 1180 -110 1180 -130 {}
-N 1180 -50 1180 -30 {}
-N 1140 -80 1120 -80 {}
-N 1180 -80 1200 -80 {}
-N 1300 -110 1300 -130 {}
-N 1300 -50 1300 -30 {}
-N 1260 -80 1240 -80 {}
-N 1300 -80 1320 -80 {}
-N 1420 -110 1420 -130 {}
-N 1420 -50 1420 -30 {}
-N 1380 -80 1360 -80 {}
-N 1420 -80 1440 -80 {}
-N 1540 -110 1540 -130 {}
-N 1540 -50 1540 -30 {}
-N 1500 -80 1480 -80 {}
-N 1540 -80 1560 -80 {}
-N 1660 -110 1660 -130 {}
-N 1660 -50 1660 -30 {}
-N 1620 -80 1600 -80 {}
-N 1660 -80 1680 -80 {}
-N 1780 -110 1780 -130 {}
-N 1780 -50 1780 -30 {}
-N 1740 -80 1720 -80 {}
-N 1780 -80 1800 -80 {}
 C {devices/iopin.sym} -200 -520 0 1 {name=p1 lab=vin sim_pinnumber=1}
 C {devices/iopin.sym} -200 -480 0 1 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} -200 -440 0 0 {name=p3 lab=nbias sim_pinnumber=3}
@@ -297,9 +261,9 @@ C {devices/lab_pin.sym} 640 -310 0 0 {name=l39 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 640 -210 0 0 {name=l40 sig_type=std_logic lab=pull}
 C {devices/lab_pin.sym} 580 -260 0 0 {name=l41 sig_type=std_logic lab=excess}
 C {devices/lab_pin.sym} 660 -260 0 1 {name=l42 sig_type=std_logic lab=vin}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -80 0 0 {name=MFB1
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -80 0 0 {name=MFB
 l=2u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -309,30 +273,6 @@ C {devices/lab_pin.sym} 220 -130 0 0 {name=l43 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l44 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 160 -80 0 0 {name=l45 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 240 -80 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 -80 0 0 {name=MFB2
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 340 -130 0 0 {name=l47 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 340 -30 0 0 {name=l48 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 280 -80 0 0 {name=l49 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 360 -80 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 -80 0 0 {name=MFB3
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 460 -130 0 0 {name=l51 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 460 -30 0 0 {name=l52 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 400 -80 0 0 {name=l53 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 480 -80 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -80 0 0 {name=MREF
 l=4u
 w=2u
@@ -348,7 +288,7 @@ C {devices/lab_pin.sym} 600 -80 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 60 0 0 {name=MTAIL
 l=2u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -369,9 +309,9 @@ C {devices/lab_pin.sym} 820 -130 0 0 {name=l63 sig_type=std_logic lab=pull}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 760 -80 0 0 {name=l65 sig_type=std_logic lab=pull}
 C {devices/lab_pin.sym} 840 -80 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 -80 0 0 {name=MPULL1
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 -80 0 0 {name=MPULL
 l=2u
-w=1u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -381,87 +321,3 @@ C {devices/lab_pin.sym} 940 -130 0 0 {name=l67 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 940 -30 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 -80 0 0 {name=l69 sig_type=std_logic lab=pull}
 C {devices/lab_pin.sym} 960 -80 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -80 0 0 {name=MPULL2
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 -130 0 0 {name=l71 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1000 -80 0 0 {name=l73 sig_type=std_logic lab=pull}
-C {devices/lab_pin.sym} 1080 -80 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -80 0 0 {name=MPULL3
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 -130 0 0 {name=l75 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1180 -30 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 -80 0 0 {name=l77 sig_type=std_logic lab=pull}
-C {devices/lab_pin.sym} 1200 -80 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -80 0 0 {name=MPULL4
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1300 -130 0 0 {name=l79 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1240 -80 0 0 {name=l81 sig_type=std_logic lab=pull}
-C {devices/lab_pin.sym} 1320 -80 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -80 0 0 {name=MPULL5
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -130 0 0 {name=l83 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1360 -80 0 0 {name=l85 sig_type=std_logic lab=pull}
-C {devices/lab_pin.sym} 1440 -80 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1520 -80 0 0 {name=MPULL6
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1540 -130 0 0 {name=l87 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1540 -30 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 -80 0 0 {name=l89 sig_type=std_logic lab=pull}
-C {devices/lab_pin.sym} 1560 -80 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 -80 0 0 {name=MPULL7
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1660 -130 0 0 {name=l91 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1660 -30 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1600 -80 0 0 {name=l93 sig_type=std_logic lab=pull}
-C {devices/lab_pin.sym} 1680 -80 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -80 0 0 {name=MPULL8
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1780 -130 0 0 {name=l95 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1780 -30 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1720 -80 0 0 {name=l97 sig_type=std_logic lab=pull}
-C {devices/lab_pin.sym} 1800 -80 0 1 {name=l98 sig_type=std_logic lab=vss}

@@ -83,6 +83,17 @@ proc claim {layer x y1 y2 net {width 0}} {
     lappend verticals [list $layer $x $lo $hi $net $width]
 }
 
+# the first x from x0 rightwards at which a vertical of net fits between y1 and y2
+proc free_x {layer x0 y1 y2 net width} {
+    for {set x $x0} {1} {set x [expr {$x + 0.2}]} {
+        if {![catch {claim $layer $x $y1 $y2 $net $width}]} {
+            global verticals
+            set verticals [lrange $verticals 0 end-1]
+            return $x
+        }
+    }
+}
+
 # channel tracks, bottom to top
 set tracks {vss nsd nsrc tail fb vref rf0 nbias start pbias d1 gate vin}
 set supplies {vss vin}
@@ -169,11 +180,16 @@ proc cap_array {name x y w nx} {
     rect metal5 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
     set pitch [expr {$w + 1.8}]
     set first [expr {$x1 + 0.6 + $w / 2.0}]
+    # An array's generator draws a tab above each top plate, a single unit none, so the tab of a
+    # single unit reaches down onto its plate.
+    # A unit's plate also ends 0.3 um higher in its box, so its strap sits 0.3 um higher too.
+    set tab_bottom [expr {$nx == 1 ? $y2 - 1.3 : $y2 - 0.5}]
+    set strap [expr {$nx == 1 ? $y2 + 1.9 : $y2 + 1.6}]
     for {set i 0} {$i < $nx} {incr i} {
-        vbar metal6 [expr {$first + $i * $pitch}] [expr {$y2 - 0.5}] [expr {$y2 + 1.0}] 1.64
+        vbar metal6 [expr {$first + $i * $pitch}] $tab_bottom [expr {$strap - 0.6}] 1.64
     }
-    hbar metal6 [expr {$y2 + 1.6}] [expr {$x1 + 0.8}] [expr {$x2 - 0.8}] 2.0
-    return [list $x1 $y1 $x2 [expr {$y2 + 1.6}]]
+    hbar metal6 $strap [expr {$x1 + 0.8}] [expr {$x2 - 0.8}] 2.0
+    return [list $x1 $y1 $x2 $strap]
 }
 
 lassign [cap_array cf 0 0 28.75 4] cf_x1 cf_y1 cf_x2 cf_y2
@@ -358,7 +374,7 @@ lassign [mos_row sg13_hv_pmos up2 $pmos2_y 3.0 {
     msx       1  4   1  absent     pbias      vin
     msp       10 4   1  hold_src   pbias      vin
     msw_hold  1  1   1  release    absent     hold_src
-    mhp       1  0.5 1  hold       release    vin
+    mhp       10 0.5 4  hold       release    vin
     mnp       8  8   1  hold_n     hold       vin
     mpu       5  0.4 8  gate       hold_n     vin
     mla       2  2   3  tap_side   tap_side   vin
@@ -389,7 +405,7 @@ set island_right [expr {$x2 + 2.0}]
 
 # second channel, levels above a VIN track
 set channel2_base [expr {$pmos2_top + 6.0}]
-set levels2 15
+set levels2 18
 set level_pitch 1.3
 set channel2_vin [expr {$channel2_base + 0.8}]
 set channel2_first [expr {$channel2_base + 2.6}]
@@ -398,26 +414,18 @@ set nmos2_y [expr {$channel2_vss + 4.6}]
 
 lassign [mos_row sg13_hv_nmos down2 $nmos2_y 3.0 {
     mshunt    1  0.6  1  vref       hold       vss
-    mtail_t   10 2    1  trk_tail   nbias      vss
-    mfb_t1    1  2    1  trk_sense  fb         trk_tail
-    mfb_t2    1  2    1  trk_sense  fb         trk_tail
-    mfb_t3    1  2    1  trk_sense  fb         trk_tail
+    mtail_t   5  2    2  trk_tail   nbias      vss
+    mfb_t     3  2    1  trk_sense  fb         trk_tail
     mref_t    2  4    1  trk_excess vref       trk_tail
     mdiode_t  1  2    1  trk_pull   trk_pull   vss
-    mpull_1   1  2    1  vref       trk_pull   vss
-    mpull_2   1  2    1  vref       trk_pull   vss
-    mpull_3   1  2    1  vref       trk_pull   vss
-    mpull_4   1  2    1  vref       trk_pull   vss
-    mpull_5   1  2    1  vref       trk_pull   vss
-    mpull_6   1  2    1  vref       trk_pull   vss
-    mpull_7   1  2    1  vref       trk_pull   vss
-    mpull_8   1  2    1  vref       trk_pull   vss
+    mpull     8  2    1  vref       trk_pull   vss
     mref_h    1  8    1  absent     vref_in    vss
     msk       2  2    1  release    nbias      vss
     mst       2  1    1  release    start      vss
     mhn       1  8    1  hold       release    hold_tail
-    mht       10 2    1  hold_tail  nbias      vss
-    mnn       4  0.45 1  hold_n     hold       vss
+    mht       10 2    8  hold_tail  nbias      vss
+    mnn       10 0.45 2  hold_n     hold       vss
+    mdis      10 0.45 20 vout       hold       vss
     mtap_a    10 2    1  tap_side   pg_tap     pg_tail
     mref_pa   10 2    1  ref_side   vref_in    pg_tail
     mt_pg     10 2    1  pg_tail    nbias      vss
@@ -437,14 +445,14 @@ foreach xtie [list $ring_x1 [expr {$nmos2_right + 1.8}]] {
 }
 set island_right [expr {max($island_right, $nmos2_right + 3.8)}]
 
-# nets that both channels carry, joined by Metal5 straps right of the second island
+# nets that both channels carry, joined by Metal3 straps right of the second island
 set strap_nets {vin vss nbias pbias start vref fb gate rf0}
 puts "island rows end at [format %.1f $pmos2_right] (PMOS) and [format %.1f $nmos2_right] (NMOS)"
-set strap_x [expr {$island_right + 1.0}]
+set strap_x [expr {max($island_right, $ring_x2) + 1.5}]
 array set strap_at {}
 foreach net $strap_nets {
     set strap_at($net) $strap_x
-    set strap_x [expr {$strap_x + 2.4}]
+    set strap_x [expr {$strap_x + ($net in $supplies ? 2.2 : 1.6)}]
 }
 
 # passives meet their tracks
@@ -470,9 +478,40 @@ claim metal5 $xground $yground $track_y(vss) vss
 vbar metal5 $xground $yground $track_y(vss) 0.8
 stack $xground $track_y(vss) 4 5
 
+# hold's capacitors in a column right of Cc, each with its two plates on Metal5 verticals at the right
+# edge: the top plates reach the second channel and the bottom plates the first channel's supply
+# edge. The top plates reach the second channel and the bottom plates the first channel's supplies.
+# The highest capacitor takes the innermost verticals, so that no plate's Metal5 crosses another's.
+set hold_caps {ch hold vin cn hold_n vss cr release vss}
+set y 0.0
+set cap_plates {}
+foreach {name top bottom} $hold_caps {
+    lassign [cap_array $name [expr {$cc_x2 + 4.0}] $y 25 1] x1 y1 x2 y2
+    set cap_plates [linsert $cap_plates 0 [list $top metal6 $x2 $y2] [list $bottom metal5 $x2 [expr {($y1 + $y2) / 2.0 - 3.0}]]]
+    set y [expr {$y2 + 4.0}]
+}
+set x [expr {max($x2, $strap_x) + 1.0}]
+set cap_verticals {}
+foreach plate $cap_plates {
+    lassign $plate net layer xplate yplate
+    if {$layer eq "metal6"} {
+        hbar metal6 $yplate [expr {$xplate - 1.0}] [expr {$x + 1.5}] 2.0
+        stack $x $yplate 5 6
+    } else {
+        hbar metal5 $yplate [expr {$xplate - 1.0}] $x 0.8
+    }
+    lappend cap_verticals [list $net $x $yplate]
+    set x [expr {$x + 3.2}]
+}
+set caps_right $x
+
 # first channel: straps and tracks, with the ports at the left edge
-set core_right [expr {max($ring_x2, $res_right, $cc_x2, $island_right, $strap_x) + 4.0}]
+set core_right [expr {max($ring_x2, $res_right, $caps_right, $island_right, $strap_x) + 2.0}]
 foreach net $strap_nets { track_extend $net $strap_at($net) }
+foreach vertical $cap_verticals {
+    lassign $vertical net x y
+    if {$net in $supplies} { track_extend $net $x }
+}
 foreach net $tracks {
     if {[llength $track_x($net)] == 0} continue
     set xs [lsort -real $track_x($net)]
@@ -484,7 +523,8 @@ foreach net $tracks {
 }
 
 # second channel: spans of every net, with the straps, the VOUT strap and the ports at the left edge
-set vout_x [expr {$core_right - 1.5}]
+# VOUT rises from Cc's bottom plate inside its right edge, left of hold's capacitors
+set vout_x [expr {$cc_x2 - 2.0}]
 set ports2 {vref_in pg_tap pg}
 array set span {}
 foreach item $requests {
@@ -493,6 +533,10 @@ foreach item $requests {
 }
 foreach net $strap_nets { lappend span($net) $strap_at($net) }
 lappend span(vout) $vout_x
+foreach vertical $cap_verticals {
+    lassign $vertical net x y
+    if {$net ni $supplies} { lappend span($net) $x }
+}
 foreach net $ports2 { lappend span($net) 0 }
 
 # levels: each net takes the lowest level whose last span ends 1.6 um before it begins
@@ -549,10 +593,19 @@ foreach net [array names span] {
 
 foreach net $strap_nets {
     set x $strap_at($net)
-    claim metal5 $x $track_y($net) $track2_y($net) $net
-    stack $x $track_y($net) 4 5
-    vbar metal5 $x $track_y($net) $track2_y($net) 0.8
-    stack $x $track2_y($net) 4 5
+    set width [expr {$net in $supplies ? 1.0 : 0.4}]
+    claim metal3 $x $track_y($net) $track2_y($net) $net $width
+    stack $x $track_y($net) 3 4
+    vbar metal3 $x $track_y($net) $track2_y($net) $width
+    stack $x $track2_y($net) 3 4
+}
+
+foreach vertical $cap_verticals {
+    lassign $vertical net x y
+    set ty [expr {$net in $supplies ? $track_y($net) : $track2_y($net)}]
+    claim metal5 $x $y $ty $net
+    vbar metal5 $x $y $ty 0.8
+    stack $x $ty 4 5
 }
 
 # ports and probed nets
@@ -571,13 +624,11 @@ port_label fb metal4 0.3 $track_y(fb)
 port_label gate metal4 0.3 $track_y(gate)
 foreach net $ports2 { port_label $net metal4 0.3 $track2_y($net) }
 
-# VOUT: the Cc plate's strap runs to the right edge and up to the second channel
 set yvout [expr {($cc_y1 + $cc_y2) / 2.0}]
-hbar metal5 $yvout [expr {$cc_x2 - 1.0}] $core_right 2.0
 claim metal5 $vout_x $yvout $track2_y(vout) vout
 vbar metal5 $vout_x $yvout $track2_y(vout) 0.8
 stack $vout_x $track2_y(vout) 4 5
-port_label vout metal5 [expr {$core_right - 0.3}] $yvout
+port_label vout metal5 $vout_x $yvout
 
 foreach net {nbias pbias start vref} {
     set xs [lsort -real $track_x($net)]

@@ -3,7 +3,7 @@
 
 .subckt ldo_core vin vss vref_in fb pg_tap gate vout pg
 xbias vin vss nbias start pbias ldo_bias
-xhold vin vss nbias pbias start vref_in gate hold ldo_hold
+xhold vin vss nbias pbias start vref_in gate vout hold ldo_hold
 xfilt vin vss nbias vref_in vref fb hold ldo_reffilt
 xamp vin vss nbias vref fb gate ldo_erramp
 xcomp gate vout ldo_comp
