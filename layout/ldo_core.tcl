@@ -448,11 +448,15 @@ set island_right [expr {max($island_right, $nmos2_right + 3.8)}]
 # nets that both channels carry, joined by Metal3 straps right of the second island
 set strap_nets {vin vss nbias pbias start vref fb gate rf0}
 puts "island rows end at [format %.1f $pmos2_right] (PMOS) and [format %.1f $nmos2_right] (NMOS)"
-set strap_x [expr {max($island_right, $ring_x2) + 1.5}]
+# Right of the second NMOS row the straps meet nothing in the second channel, so each one is only
+# fitted between the first row's own risers there.
+set strap_x [expr {$island_right + 0.5}]
 array set strap_at {}
 foreach net $strap_nets {
-    set strap_at($net) $strap_x
-    set strap_x [expr {$strap_x + ($net in $supplies ? 2.2 : 1.6)}]
+    set width [expr {$net in $supplies ? 1.0 : 0.4}]
+    set strap_at($net) [free_x metal3 $strap_x $track_y($net) $channel2_vss $net $width]
+    claim metal3 $strap_at($net) $track_y($net) $channel2_vss $net $width
+    set strap_x [expr {$strap_at($net) + $width / 2.0 + 1.0}]
 }
 
 # passives meet their tracks
@@ -478,10 +482,9 @@ claim metal5 $xground $yground $track_y(vss) vss
 vbar metal5 $xground $yground $track_y(vss) 0.8
 stack $xground $track_y(vss) 4 5
 
-# hold's capacitors in a column right of Cc, each with its two plates on Metal5 verticals at the right
-# edge: the top plates reach the second channel and the bottom plates the first channel's supply
-# edge. The top plates reach the second channel and the bottom plates the first channel's supplies.
-# The highest capacitor takes the innermost verticals, so that no plate's Metal5 crosses another's.
+# hold's capacitors in a column right of Cc, each with its two plates on Metal5 verticals beside it.
+# The top plates reach the second channel and the bottom plates the first channel's supplies. The
+# highest capacitor takes the innermost verticals, so that no plate's Metal5 crosses another's.
 set hold_caps {ch hold vin cn hold_n vss cr release vss}
 set y 0.0
 set cap_plates {}
@@ -490,7 +493,7 @@ foreach {name top bottom} $hold_caps {
     set cap_plates [linsert $cap_plates 0 [list $top metal6 $x2 $y2] [list $bottom metal5 $x2 [expr {($y1 + $y2) / 2.0 - 3.0}]]]
     set y [expr {$y2 + 4.0}]
 }
-set x [expr {max($x2, $strap_x) + 1.0}]
+set x [expr {$x2 + 2.5}]
 set cap_verticals {}
 foreach plate $cap_plates {
     lassign $plate net layer xplate yplate
@@ -501,7 +504,7 @@ foreach plate $cap_plates {
         hbar metal5 $yplate [expr {$xplate - 1.0}] $x 0.8
     }
     lappend cap_verticals [list $net $x $yplate]
-    set x [expr {$x + 3.2}]
+    set x [expr {$x + 2.0}]
 }
 set caps_right $x
 
@@ -594,7 +597,6 @@ foreach net [array names span] {
 foreach net $strap_nets {
     set x $strap_at($net)
     set width [expr {$net in $supplies ? 1.0 : 0.4}]
-    claim metal3 $x $track_y($net) $track2_y($net) $net $width
     stack $x $track_y($net) 3 4
     vbar metal3 $x $track_y($net) $track2_y($net) $width
     stack $x $track2_y($net) 3 4
