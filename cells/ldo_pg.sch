@@ -4,12 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {5:3 over MLA sets hysteresis} 360 -530 0 0 0.25 0.25 {}
+T {7:4 over MLA sets hysteresis} 360 -530 0 0 0.25 0.25 {}
 T {halves for common centroid} 360 -110 0 0 0.25 0.25 {}
+T {We keep the comparator small so that it flips within
+half a microsecond while VIN collapses in a dip.} 300 120 0 0 0.25 0.25 {}
 T {bias unit finger, 0.5 uA} 680 40 0 0 0.25 0.25 {}
-T {a third of MLA} 1120 -500 0 0 0.25 0.25 {}
-T {fast lift when not good} 1320 -530 0 0 0.25 0.25 {}
-T {16x, beats MPU at trip} 1300 -110 0 0 0.25 0.25 {}
+T {copy of MLA} 1120 -500 0 0 0.25 0.25 {}
+T {a fifth of MSENSE} 1080 -110 0 0 0.25 0.25 {}
+T {sense swings rail to rail, so MUP pulls with all of VIN
+even at 1.2 V} 1080 -620 0 0 0.25 0.25 {}
+T {full VIN on the gate} 1320 -530 0 0 0.25 0.25 {}
+T {beats MPU at any VIN} 1300 -110 0 0 0.25 0.25 {}
+T {no pull-down without bias} 1300 90 0 0 0.25 0.25 {}
 T {always on, 0.46 uA} 1560 -530 0 0 0.25 0.25 {}
 T {0.1 V at 1 mA, slow} 1660 40 0 0 0.25 0.25 {}
 T {hold needs no bias} 1800 90 0 0 0.25 0.25 {}
@@ -92,6 +98,10 @@ N 1860 30 1860 50 {}
 N 1820 0 1800 0 {}
 N 1860 0 1900 0 {}
 N 1860 -450 1860 -470 {}
+N 1380 -30 1380 -50 {}
+N 1380 30 1380 50 {}
+N 1340 0 1320 0 {}
+N 1380 0 1420 0 {}
 N 1860 -390 1860 -370 {}
 C {devices/iopin.sym} 40 -760 0 1 {name=p1 lab=vin sim_pinnumber=1}
 C {devices/lab_pin.sym} 100 -760 0 1 {name=l1 sig_type=std_logic lab=vin}
@@ -108,9 +118,9 @@ C {devices/lab_pin.sym} 100 -560 0 1 {name=l6 sig_type=std_logic lab=hold}
 C {devices/opin.sym} 160 -520 0 0 {name=p7 lab=pg sim_pinnumber=7}
 C {devices/lab_pin.sym} 100 -520 0 0 {name=l7 sig_type=std_logic lab=pg}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 -420 0 0 {name=MLA
-l=2u
-w=6u
-ng=3
+l=1u
+w=4u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -120,9 +130,9 @@ C {devices/lab_pin.sym} 340 -370 0 0 {name=l9 sig_type=std_logic lab=tap_side}
 C {devices/lab_pin.sym} 280 -420 0 0 {name=l10 sig_type=std_logic lab=tap_side}
 C {devices/lab_pin.sym} 380 -420 0 1 {name=l11 sig_type=std_logic lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -420 0 0 {name=MXA
-l=2u
-w=10u
-ng=5
+l=1u
+w=7u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -132,9 +142,9 @@ C {devices/lab_pin.sym} 540 -370 0 0 {name=l13 sig_type=std_logic lab=tap_side}
 C {devices/lab_pin.sym} 480 -420 0 0 {name=l14 sig_type=std_logic lab=ref_side}
 C {devices/lab_pin.sym} 580 -420 0 1 {name=l15 sig_type=std_logic lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -420 0 0 {name=MXB
-l=2u
-w=10u
-ng=5
+l=1u
+w=7u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -144,9 +154,9 @@ C {devices/lab_pin.sym} 740 -370 0 0 {name=l17 sig_type=std_logic lab=ref_side}
 C {devices/lab_pin.sym} 680 -420 0 0 {name=l18 sig_type=std_logic lab=tap_side}
 C {devices/lab_pin.sym} 780 -420 0 1 {name=l19 sig_type=std_logic lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 -420 0 0 {name=MLB
-l=2u
-w=6u
-ng=3
+l=1u
+w=4u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -156,8 +166,8 @@ C {devices/lab_pin.sym} 940 -370 0 0 {name=l21 sig_type=std_logic lab=ref_side}
 C {devices/lab_pin.sym} 880 -420 0 0 {name=l22 sig_type=std_logic lab=ref_side}
 C {devices/lab_pin.sym} 980 -420 0 1 {name=l23 sig_type=std_logic lab=vin}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -180 0 0 {name=MTAP_A
-l=2u
-w=10u
+l=1u
+w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -168,8 +178,8 @@ C {devices/lab_pin.sym} 340 -130 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 -180 0 0 {name=l26 sig_type=std_logic lab=pg_tap}
 C {devices/lab_pin.sym} 380 -180 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -180 0 0 {name=MTAP_B
-l=2u
-w=10u
+l=1u
+w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -180,8 +190,8 @@ C {devices/lab_pin.sym} 540 -130 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 480 -180 0 0 {name=l30 sig_type=std_logic lab=pg_tap}
 C {devices/lab_pin.sym} 580 -180 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -180 0 0 {name=MREF_A
-l=2u
-w=10u
+l=1u
+w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -192,8 +202,8 @@ C {devices/lab_pin.sym} 740 -130 0 0 {name=l33 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 680 -180 0 0 {name=l34 sig_type=std_logic lab=vref_in}
 C {devices/lab_pin.sym} 780 -180 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -180 0 0 {name=MREF_B
-l=2u
-w=10u
+l=1u
+w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -216,8 +226,8 @@ C {devices/lab_pin.sym} 640 50 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l42 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -420 0 0 {name=MSENSE
-l=2u
-w=2u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -228,18 +238,18 @@ C {devices/lab_pin.sym} 1180 -370 0 0 {name=l45 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1120 -420 0 0 {name=l46 sig_type=std_logic lab=tap_side}
 C {devices/lab_pin.sym} 1220 -420 0 1 {name=l47 sig_type=std_logic lab=vin}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -420 0 0 {name=MUP
-l=2u
-w=6u
-ng=3
+l=0.5u
+w=2u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 -470 0 0 {name=l48 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1380 -370 0 0 {name=l49 sig_type=std_logic lab=pg_off}
-C {devices/lab_pin.sym} 1320 -420 0 0 {name=l50 sig_type=std_logic lab=ref_side}
+C {devices/lab_pin.sym} 1320 -420 0 0 {name=l50 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1420 -420 0 1 {name=l51 sig_type=std_logic lab=vin}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -180 0 0 {name=MDIODE
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -180 0 0 {name=MSINK
 l=2u
 w=2u
 ng=1
@@ -249,18 +259,18 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 -230 0 0 {name=l52 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1180 -130 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1120 -180 0 0 {name=l54 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1120 -180 0 0 {name=l54 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -180 0 0 {name=MDOWN
-l=2u
-w=32u
-ng=16
+l=1u
+w=2u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 -230 0 0 {name=l56 sig_type=std_logic lab=pg_off}
-C {devices/lab_pin.sym} 1380 -130 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 -130 0 0 {name=l57 sig_type=std_logic lab=limit}
 C {devices/lab_pin.sym} 1320 -180 0 0 {name=l58 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1420 -180 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -420 0 0 {name=MPU_A
@@ -320,3 +330,15 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1860 -470 0 0 {name=l76 sig_type=std_logic lab=pg_off}
 C {devices/lab_pin.sym} 1860 -370 0 0 {name=l77 sig_type=std_logic lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 0 0 0 {name=MLIMIT
+l=2u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -50 0 0 {name=l78 sig_type=std_logic lab=limit}
+C {devices/lab_pin.sym} 1380 50 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l80 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l81 sig_type=std_logic lab=vss}

@@ -95,7 +95,7 @@ proc free_x {layer x0 y1 y2 net width} {
 }
 
 # channel tracks, bottom to top
-set tracks {vss nsd nsrc tail fb vref rf0 nbias start pbias d1 gate vin}
+set tracks {vss nsd nsrc tail fb vref rf0 nbias start pbias d1 gate hold hold_n release pg_off pg_pull vin}
 set supplies {vss vin}
 array set track_y {}
 array set track_x {}
@@ -346,6 +346,8 @@ lassign [mos_row sg13_hv_pmos down $pmos_y 3.0 {
     mp2_b   4   4  1  gate  d1    vin
     mp1_b   4   4  1  d1    d1    vin
     dummy_p2 4  4  1  vin   vin   vin
+    mpu_pb  0.5 50 1  pg_off vss  pg_pull
+    mpu_pa  0.5 50 1  pg_pull vss vin
 }] pmos_right pmos_top
 set well [list 1.0 [expr {$pmos_y - 1.6}] [expr {$pmos_right + 2.0}] [expr {$pmos_top + 1.6}]]
 lassign $well x1 y1 x2 y2
@@ -377,12 +379,12 @@ lassign [mos_row sg13_hv_pmos up2 $pmos2_y 3.0 {
     mhp       10 0.5 4  hold       release    vin
     mnp       8  8   1  hold_n     hold       vin
     mpu       5  0.4 8  gate       hold_n     vin
-    mla       2  2   3  tap_side   tap_side   vin
-    mxa       2  2   5  tap_side   ref_side   vin
-    mxb       2  2   5  ref_side   tap_side   vin
-    mlb       2  2   3  ref_side   ref_side   vin
-    msense    2  2   1  pg_sense   tap_side   vin
-    mup       2  2   3  pg_off     ref_side   vin
+    mla       4  1   1  tap_side   tap_side   vin
+    mxa       7  1   1  tap_side   ref_side   vin
+    mxb       7  1   1  ref_side   tap_side   vin
+    mlb       4  1   1  ref_side   ref_side   vin
+    msense    4  1   1  pg_sense   tap_side   vin
+    mup       2  0.5 1  pg_off     pg_sense   vin
 }] pmos2_right pmos2_top
 set well2 [list 1.0 [expr {$pmos2_y - 1.6}] [expr {$pmos2_right + 2.0}] [expr {$pmos2_top + 1.6}]]
 lassign $well2 x1 y1 x2 y2
@@ -405,7 +407,7 @@ set island_right [expr {$x2 + 2.0}]
 
 # second channel, levels above a VIN track
 set channel2_base [expr {$pmos2_top + 6.0}]
-set levels2 18
+set levels2 19
 set level_pitch 1.3
 set channel2_vin [expr {$channel2_base + 0.8}]
 set channel2_first [expr {$channel2_base + 2.6}]
@@ -426,13 +428,16 @@ lassign [mos_row sg13_hv_nmos down2 $nmos2_y 3.0 {
     mht       10 2    8  hold_tail  nbias      vss
     mnn       10 0.45 2  hold_n     hold       vss
     mdis      10 0.45 20 vout       hold       vss
-    mtap_a    10 2    1  tap_side   pg_tap     pg_tail
-    mref_pa   10 2    1  ref_side   vref_in    pg_tail
+    dummy_g1  5  1    1  vss        vss        vss
+    mtap_a    5  1    1  tap_side   pg_tap     pg_tail
+    mref_pa   5  1    1  ref_side   vref_in    pg_tail
+    mref_pb   5  1    1  ref_side   vref_in    pg_tail
+    mtap_b    5  1    1  tap_side   pg_tap     pg_tail
+    dummy_g2  5  1    1  vss        vss        vss
     mt_pg     10 2    1  pg_tail    nbias      vss
-    mref_pb   10 2    1  ref_side   vref_in    pg_tail
-    mtap_b    10 2    1  tap_side   pg_tap     pg_tail
-    mdiode_pg 2  2    1  pg_sense   pg_sense   vss
-    mdown     2  2    16 pg_off     pg_sense   vss
+    msink     2  2    1  pg_sense   nbias      vss
+    mdown     2  1    1  pg_off     pg_sense   pg_limit
+    mlimit    10 2    2  pg_limit   nbias      vss
     mpg       5  0.5  4  pg         pg_off     vss
     mhold_pg  5  0.5  1  pg         hold       vss
 }] nmos2_right nmos2_top
@@ -446,7 +451,7 @@ foreach xtie [list $ring_x1 [expr {$nmos2_right + 1.8}]] {
 set island_right [expr {max($island_right, $nmos2_right + 3.8)}]
 
 # nets that both channels carry, joined by Metal3 straps right of the second island
-set strap_nets {vin vss nbias pbias start vref fb gate rf0}
+set strap_nets {vin vss nbias pbias start vref fb gate rf0 pg_off hold hold_n release}
 puts "island rows end at [format %.1f $pmos2_right] (PMOS) and [format %.1f $nmos2_right] (NMOS)"
 # Right of the second NMOS row the straps meet nothing in the second channel, so each one is only
 # fitted between the first row's own risers there.
@@ -482,18 +487,20 @@ claim metal5 $xground $yground $track_y(vss) vss
 vbar metal5 $xground $yground $track_y(vss) 0.8
 stack $xground $track_y(vss) 4 5
 
-# hold's capacitors in a column right of Cc, each with its two plates on Metal5 verticals beside it.
-# The top plates reach the second channel and the bottom plates the first channel's supplies. The
-# highest capacitor takes the innermost verticals, so that no plate's Metal5 crosses another's.
-set hold_caps {ch hold vin cn hold_n vss cr release vss}
+# hold's and PG's capacitors in a column right of Cc, each with its two plates on Metal5 verticals
+# beside it, which end on the first channel. The highest capacitor takes the innermost verticals, so
+# that no plate's Metal5 crosses another's.
+set hold_caps {ch hold vin 25 cn hold_n vss 25 cr release vss 25 cup pg_off vin 12}
 set y 0.0
+set column_right 0.0
 set cap_plates {}
-foreach {name top bottom} $hold_caps {
-    lassign [cap_array $name [expr {$cc_x2 + 4.0}] $y 25 1] x1 y1 x2 y2
+foreach {name top bottom size} $hold_caps {
+    lassign [cap_array $name [expr {$cc_x2 + 4.0}] $y $size 1] x1 y1 x2 y2
     set cap_plates [linsert $cap_plates 0 [list $top metal6 $x2 $y2] [list $bottom metal5 $x2 [expr {($y1 + $y2) / 2.0 - 3.0}]]]
     set y [expr {$y2 + 4.0}]
+    set column_right [expr {max($column_right, $x2)}]
 }
-set x [expr {$x2 + 2.5}]
+set x [expr {$column_right + 2.5}]
 set cap_verticals {}
 foreach plate $cap_plates {
     lassign $plate net layer xplate yplate
@@ -513,7 +520,7 @@ set core_right [expr {max($ring_x2, $res_right, $caps_right, $island_right, $str
 foreach net $strap_nets { track_extend $net $strap_at($net) }
 foreach vertical $cap_verticals {
     lassign $vertical net x y
-    if {$net in $supplies} { track_extend $net $x }
+    track_extend $net $x
 }
 foreach net $tracks {
     if {[llength $track_x($net)] == 0} continue
@@ -536,10 +543,7 @@ foreach item $requests {
 }
 foreach net $strap_nets { lappend span($net) $strap_at($net) }
 lappend span(vout) $vout_x
-foreach vertical $cap_verticals {
-    lassign $vertical net x y
-    if {$net ni $supplies} { lappend span($net) $x }
-}
+
 foreach net $ports2 { lappend span($net) 0 }
 
 # levels: each net takes the lowest level whose last span ends 1.6 um before it begins
@@ -604,7 +608,7 @@ foreach net $strap_nets {
 
 foreach vertical $cap_verticals {
     lassign $vertical net x y
-    set ty [expr {$net in $supplies ? $track_y($net) : $track2_y($net)}]
+    set ty $track_y($net)
     claim metal5 $x $y $ty $net
     vbar metal5 $x $y $ty 0.8
     stack $x $ty 4 5
