@@ -31,8 +31,17 @@ if sink gt 0.5
   echo "pg_low_v = $&pg_low"
 else
   tran 50n 520u 0 200n
-  meas tran vout_rise find v(veq) when v(pg)=0.9 rise=1
-  meas tran vout_fall find v(veq) when v(pg)=0.9 fall=1
+* A PG that is already high where the ramp starts rises below the ramp, so its rising threshold is
+* at most the ramp's starting level, and that bound is what is printed.
+  meas tran pg_start find v(pg) at=20u
+  if pg_start gt 0.9
+    echo "PG is high at the ramp's start, 1.5 V"
+    let vout_rise = 1.5
+    meas tran vout_fall find v(veq) when v(pg)=0.9 fall=1
+  else
+    meas tran vout_rise find v(veq) when v(pg)=0.9 rise=1
+    meas tran vout_fall find v(veq) when v(pg)=0.9 fall=1
+  end
   let rise_pct = vout_rise/1.8*100
   let fall_pct = vout_fall/1.8*100
   let hysteresis_pct = rise_pct - fall_pct

@@ -634,7 +634,7 @@ set yvout [expr {($cc_y1 + $cc_y2) / 2.0}]
 claim metal5 $vout_x $yvout $track2_y(vout) vout
 vbar metal5 $vout_x $yvout $track2_y(vout) 0.8
 stack $vout_x $track2_y(vout) 4 5
-port_label vout metal5 $vout_x $yvout
+port_label vout metal5 $vout_x [expr {$cc_y2 + 4.0}]
 
 foreach net {nbias pbias start vref} {
     set xs [lsort -real $track_x($net)]
