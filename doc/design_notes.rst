@@ -102,3 +102,55 @@ Model errors read as a missing unit prefix
 ------------------------------------------
 
 signoff refused the first vout_error_icarus_mv and vout_error_verilator_mv of 0.0215 mV, because a figure so far below its 3 mV limit looked like a value printed in volts. The figure is right, so the model bench lists both under as_printed.
+
+Overshoot on the way back from a VIN dip
+----------------------------------------
+
+Before hold and the tracking existed, dips of VIN from 3.3 V to 0.8, 1.2 and 1.6 V for 20 us (returning in 10 us, no load) overshot by 14.7, 12.8 and 10.6% at the slow corner on the extracted core. In dropout the loop saturates: FB falls below the filtered reference, the first stage pulls the gate to its floor, and C_f keeps its 1.2 V, because the old start switch closed only while the bias was dead. When VIN came back, the first stage had to slew the gate up by about 2 V through Cc while VIN kept rising. Two mechanisms now handle it. A dip deep enough to stop the bias raises hold, which pulls the gate to VIN, empties C_f and discharges VOUT, so the return is a start from zero. A shallower dip leaves the bias running, and a small comparator in ldo_reffilt pulls C_f down to about FB plus 54 to 79 mV while the loop is saturated, so the return starts from VOUT's own level. The dip bench on the schematic at tt now reads no overshoot after dips to 0, 0.8 and 1.2 V, and 3.9% after 1.6 V at no load.
+
+The hump on the start-up ramp
+-----------------------------
+
+The start-up waveform had a hump: VOUT followed VIN to about 0.9 V before the bias ran, fell back when the start switch emptied C_f, then rose with the filter. The first hold cell, high by default and driving a 40/0.4 um pull-up on the gate, took the largest fall below the running peak from about 0.33 to 0.72 V down to 93 mV at no load (startup bench, schematic, tt), still above the 50 mV of startup_monotonic and with no_vref at 92 mV. Two effects remained. Below about 0.6 V of VIN the pull-up cannot supply Cc·dVIN/dt (about 2.45 uA), so the gate lags VIN and the pass device puts a few uA into VOUT, and the current through Cc alone lifts VOUT by about 44 mV through the 18 kOhm divider. Hold now also discharges VOUT through a 200/0.45 um NMOS, and three 25 x 25 um cmim capacitors set hold, hold_n and the release node by capacitive division before any device conducts, so hold is near 0.8·VIN from the first millivolts. The same bench then read 22.4, 19.9 and 28.5 mV at tt, slow and fast, and no_vref 19.4, 14.9 and 24.8 mV.
+
+PG too slow when VIN collapses
+------------------------------
+
+The first power-good cell failed pg_dip on the dip to 0 V (25 us against 5 us at tt, 0 and 5 mA) and at the slow corner also on the dip to 0.8 V. VOUT crosses PG's falling threshold when VIN is near 1.64 V, and VIN is below 1 V about 1 us later, after which nothing can hold PG low. The comparator flipped within 0.3 us, but its output stage pulled pg_off up through a PMOS whose gate only got about 0.7 V, against a mirror still pulling down, and the capacitor from pg_off to VIN dragged pg_off down with VIN. The output stage now drives pg_off from a node that swings from vss to VIN, so the pull-up sees all of VIN, and the pull-down only acts through a device gated by nbias. The pair was also made a quarter of its area, so it flips faster. On the schematic PG now falls 0.24 to 0.54 us after the crossing at every dip depth, load and corner.
+
+Operating point without the transient fallback
+----------------------------------------------
+
+op_direct runs a plain operating point with ngspice's transient fallback turned off. On the extracted core of the first drawn revision it converged at tt and fast and failed at slow, -40 C, no load. Source stepping stalls near VIN 0.75 V with nbias at about 0.2 V, where the beta multiplier moves from its dead state to its running one; the solution path folds there, and stepping cannot follow a fold. With the new cells it fails at slow, -40 C, 0 and 5 mA on the schematic, and on the extracted core at three of the four tt points as well. Three attempts were recorded, each on the slow, -40 C, no-load point first:
+
+1. An always-on 0.5/50 um PMOS from VIN into nbias, so that the dead state no longer exists. The point converged at every corner (VOUT 1.8002 to 1.8049 V, schematic), but the trickle lifted the whole bias and the ground current at tt rose from 123.8 to 132.7 uA, past the locked 130 uA.
+2. The diode under the start-up injection device removed, so that injection starts one threshold earlier, now that the C_f switch no longer hangs on start. The 5 mA point converged and the no-load point still failed.
+3. A trickle four times weaker (four 0.5/50 um devices in series). The point still failed, and the ground current already rose by 2.5 uA.
+
+op_direct stays in signoff/pending with its best figure: it converges at the fast corner and at the points named in the pending list, within 1.7998 to 1.8049 V wherever it converges. The benches keep the 300 us transient fallback, whose figures agree with the direct points where both exist.
+
+Gate vias of short devices
+--------------------------
+
+The first drawing of the second island failed M1.b and M2.b at every short or narrow device. The script's Via1 pad on the gate bar reached 0.12 um past the bar's inner edge, which left 0.09 um to the source and drain strips, and on narrow multi-finger devices the drain and source bars sat 0.17 um from the gate pad. The gate pad now sits 0.12 um outward, and narrow fingers keep their two bars 1 um apart. The tracker's three 1/2 um fb devices and eight 1/2 um pull-down devices are now one 3/2 um and one 8/2 um device in both the schematic and the layout, because 1 um fingers leave no room for two bars.
+
+A single cmim unit
+------------------
+
+hold's capacitors are single 25 um cmim units, and the array procedure's tab and strap broke MIM.e and TM1.b there. The generator draws a tab above each top plate of an array, which the script's strap reaches, but none for a single unit, whose plate also ends 0.3 um higher in its box. The tab of a single unit now reaches down onto its plate, and its strap sits 0.3 um higher.
+
+VOUT strap across hold's capacitors
+-----------------------------------
+
+The first LVS of the drawn hold cell shorted vin, vss and vout. VOUT still left Cc's bottom plate on a Metal5 bar to the core's right edge, which now crossed the Metal5 plates and verticals of hold's capacitor column. VOUT now rises on Metal5 from inside Cc's plate, left of the column.
+
+Overshoot after a dip to 1.8 V at no load
+-----------------------------------------
+
+After a dip to 1.8 V at no load, VOUT overshoots by 7.0 to 7.4% (dip bench, schematic, every corner), against the 5% of dip_overshoot. At VIN 1.8 V and no load the pass device is in deep triode and VOUT sits at 1.798 V, so FB is only about 1.4 mV below the filtered reference. The tracking cannot see that, since it acts only from 54 mV, and the first stage's gain still winds the gate down to its floor near 0.66 V. When VIN comes back, VOUT follows it until the first stage has slewed the gate up again. At 5 mA the same dip gives 3.6%, and every other depth stays below 5% at both loads. Three attempts were recorded:
+
+1. The tracking alone, which fixed the 1.2 and 1.6 V dips (3.9% at 1.6 V, tt) and left this case at 7.2% at tt.
+2. An overshoot clamp, a comparator of FB against the filtered reference with a built-in offset of 28 to 41 mV that drives a PMOS onto the gate. On the schematic the dip read 4.3, 3.8 and 4.7% at tt, slow and fast, but 2 of 10 mismatch seeds at the fast corner read above 5%, and on the extracted core the fast corner read 5.19%. The clamp also pushes the gate past its need, so VOUT fell 3.0 to 4.5% below 1.8 V after its peak, and 7% after the 1.6 V dip at the fast corner.
+3. The same clamp with its offset lowered (the dead-zone sink from 19/2 to 15/2 um). The extracted fast corner read 4.44%, but at the slow corner VOUT fell from its 1.879 V peak to 1.506 V within 0.5 us.
+
+A fall to 84% of 1.8 V after a dip is worse than a 7% overshoot, so the clamp is not in the design. dip_overshoot stays in signoff/pending with its best figure, the 7.24% of the design as it stands (tt, no load, dip to 1.8 V), and its other 66 cases are met. A fix would have to stop the first stage winding up while VOUT sits a few mV low in dropout, which neither a threshold on FB nor one on the gate can tell from a heavy load at low VIN.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second review of the plan added one more case, and a review of the layout and model plan added R10 to R15. The table keeps every case that held, the fix that the design took, and the bench or row that now watches it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second review of the plan added one more case, a review of the layout and model plan added R10 to R15, and a review of the plan for hold, the soft start and power-good added R16 to R20. The table keeps every case that held, the fix that the design took, and the bench or row that now watches it.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,28 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - medium
      - The first stage is a tanh that saturates at the tail current, the gate is held between its measured floor and ceiling, and the bias turns on at a measured VIN, below which the start switch holds C_f at zero. Each parameter comes from a block run at the corner. The model bench also runs the 0.1 to 5 mA load step and the 10 us VIN ramp on the model and on the transistors, replaying the transistors' own VIN and load current into the model.
      - Rows model_undershoot_ratio and model_settle_ratio (0.8 to 1.2 at every corner), and tests/test_model.sh, whose slew, gain, Rz-step and filter checks fail on a factor of 2 in itail, Cc, Rz, C2 or gm1.
+   * - R16
+     - A hold made of "start or VIN low", with its comparator biased from nbias, could rise no earlier than start, near VIN 1.1 to 1.3 V. Until then the pass gate sits low, VOUT follows VIN to about 0.9 V and then falls back, and at VIN 1.2 V nothing drives the PG device.
+     - high
+     - Hold is high by default, from capacitive division and device ratios before anything is biased, and falls only when the running bias and the VREF-present comparator release it. It drives a 40/0.4 um pull-up on the gate and a 200/0.45 um VOUT discharge. The PG device's gate is pulled to VIN by default.
+     - Rows startup_monotonic and pg_startup at every corner and both loads, pg_startup also with VREF 30 us late.
+   * - R17
+     - A shunt switch across C_f alone would short R_f to vss under hold and draw 4.6 uA from VREF through its 10 kOhm source, moving every threshold judged against vref_in by about 46 mV.
+     - high
+     - A series hv PMOS, gated by hold with its well on vref_in, disconnects R_f while the shunt empties C_f, so vref_in carries no DC current in any state and no junction conducts from vref_in to VIN while VIN is low.
+     - Row vref_in_load (within 1 mV under hold and in regulation).
+   * - R18
+     - With VREF 30 us late, a VIN comparator reads "VIN good" and PG compares 0 V with 0 V, which leakage decides, so PG can float high for 25 us.
+     - high
+     - Release of hold needs vref_in above about 0.8 V, judged against an NMOS threshold, and the VREF-present and PG stages read "not good" when their bias is starved.
+     - Rows no_vref and no_vref_pg (VREF at 0 V) and pg_startup with VREF 30 us late.
+   * - R19
+     - A hold that trips on VIN falling at 1.90 V or above makes the dropout row read the hold threshold instead of the pass device, about 200 mV for a centred design and over 300 mV at the window's edge.
+     - medium
+     - Hold has no VIN threshold of its own. The bias keeps running and hold stays low on the dropout sweep down to the sweep's end at 1.7 V. Shallow dips are handled by the tracking of FB, not by hold. model_dropout leaves hold out.
+     - Row hold_margin on the dropout bench at the slow corner, -40 and 85 C.
+   * - R20
+     - A pull-up strong enough to hold the pass device off during a dip already removes most of the overshoot after a deep dip, so a planted slip in hold alone would pass dip_overshoot.
+     - high
+     - The planted slip is track_cut, the tracker's output mirror cut off from its pull-down, in the schematic and the layout script alike. It fails dip_overshoot on the shallow dips, where hold stays low and only the tracking acts. pg_cross crosses the PG comparator's inputs the same way.
+     - Faults track_cut (dip_overshoot) and pg_cross (pg_rise), each checked once by hand in a patched copy.

@@ -154,8 +154,15 @@ proc mos {name generator x y w l nf drain gate source direction} {
     hbar metal2 $ydrain $xdrain [expr {$nf == 1 ? $xd : $xlast - ($nf % 2) * $pitch}] 0.4
     hbar metal2 $ysource [expr {$xd + $pitch}] $xsource 0.4
     # The via's pad is moved off the gate bar's inner edge, where it would come within 0.18 um of
-    # the source and drain strips of short devices.
-    set yg [expr {$yg > $ymid ? $yg + 0.12 : $yg - 0.12}]
+    # the source and drain strips of short devices, and on very narrow fingers also 0.21 um clear of
+    # the drain and source pads, with a Metal1 stub back to the bar.
+    set ybar $yg
+    if {$yg > $ymid} {
+        set yg [expr {max($yg + 0.12, $ydrain + 0.61)}]
+    } else {
+        set yg [expr {min($yg - 0.12, $ysource - 0.61)}]
+    }
+    vbar metal1 $xg $ybar $yg 0.3
     stack $xg $yg 1 2
 
     foreach {net xt yt} [list $drain $xdrain $ydrain $source $xsource $ysource $gate $xg $yg] {

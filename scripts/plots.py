@@ -23,6 +23,7 @@ RUNS = {
     "startup": ("plot_startup", ["tt", "slow", "fast"], "vdd=3.3", "startup.txt", "5 mA"),
     "dropout": ("plot_dropout", ["slow"], "temp=-40,85", "dropout.txt", "-40 and 85 C"),
     "load_step": ("plot_load_step", ["tt", "slow", "fast"], None, "load_step.txt", "corner VIN"),
+    "dip": ("plot_dip", ["tt", "slow", "fast"], "vdip=1.6", "dip.txt", "dip to 1.6 V, no load"),
 }
 
 
@@ -265,6 +266,31 @@ def plot_load_step(plt, config, sim_dir, path):
     save(plt, figure, path)
 
 
+def plot_dip(plt, config, sim_dir, path):
+    runs = runs_of(sim_dir, "dip", ["time", "vin", "vout", "pg"], "dip_overshoot_pct")
+    figure = plt.figure(figsize=(WIDTH_PX / DPI, HEIGHT_PX / DPI), dpi=DPI)
+    grid = figure.add_gridspec(2, 1, height_ratios=[3, 1])
+    vout = figure.add_subplot(grid[0])
+    pg = figure.add_subplot(grid[1], sharex=vout)
+    for run in runs:
+        time_us = [t * 1e6 for t in run["data"]["time"]]
+        color = COLORS[run["corner"]]
+        vout.plot(time_us, run["data"]["vout"], "-", color=color,
+                  label=f"{run['corner']} VOUT, overshoot {run['figure']:.2f} %")
+        pg.plot(time_us, run["data"]["pg"], "-", color=color)
+    time_us = [t * 1e6 for t in runs[0]["data"]["time"]]
+    vout.plot(time_us, runs[0]["data"]["vin"], "k:", linewidth=0.8, label="VIN")
+    vout.set_ylabel("voltage (V)")
+    pg.set_ylabel("PG (V)")
+    pg.set_xlabel("time (us)")
+    vout.tick_params(labelbottom=False)
+    for axes in (vout, pg):
+        axes.grid(True, linewidth=0.3)
+    vout.legend(loc="lower right")
+    vout.set_title(caption(config, "dip", "VIN dip from 3.3 to 1.6 V for 20 us and its recovery"))
+    save(plt, figure, path)
+
+
 def plot_layout(plt, gds, image, size, path):
     """Title over the layout image that the klayout module rendered."""
     picture = plt.imread(image)
@@ -333,6 +359,7 @@ PLOTS = [
     ("startup.png", plot_startup),
     ("dropout.png", plot_dropout),
     ("load_step.png", plot_load_step),
+    ("dip.png", plot_dip),
 ]
 
 

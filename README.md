@@ -2,24 +2,34 @@
 
 dawn-rail is a capless 1.8 V low-dropout regulator for the analog and I/O rail of a power-management chip, on IHP SG13G2 with sg13_hv devices. It runs from VIN of 2.2 to 3.6 V and a 1.2 V reference, and delivers 0 to 5 mA into 100 pF of on-chip cap_cmim with 300 mV of dropout at 5 mA. There is no trim and no logic.
 
-The loop is a two-stage Miller amplifier. The error amplifier (an hv NMOS pair with a PMOS mirror load) is the first stage, and the PMOS pass device is the second, so Cc and its nulling resistor Rz run from the pass gate to VOUT. A beta-multiplier bias sets Gm1 through one rppd resistor, and an RC filter on the reference gives a soft start. The divider (R1:R2 = 1:2) draws about 106 uA (divider bench, schematic, tt), which sets gm2 at no load.
+The loop is a two-stage Miller amplifier. The error amplifier (an hv NMOS pair with a PMOS mirror load) is the first stage, and the PMOS pass device is the second, so Cc and its nulling resistor Rz run from the pass gate to VOUT. A beta-multiplier bias sets Gm1 through one rppd resistor, and an RC filter on the reference gives a soft start. The divider (R1:R2 = 1:2, fifteen equal units with a tap four units below VOUT) draws about 106 uA (divider bench, schematic, tt), which sets gm2 at no load.
+
+Three blocks keep the regulator sane outside regulation. Hold is high by default and needs no bias for it: it pulls the pass gate to VIN, empties C_f behind a series switch that leaves vref_in unloaded, discharges VOUT and holds PG low. Only the running bias together with a VREF-present comparator (vref_in above about 0.8 V, judged against an NMOS threshold) releases it. While the loop is saturated in dropout, a small tracking comparator pulls C_f down to about FB, so a return from a shallow dip restarts softly from VOUT's own level, and a deeper dip that stops the bias ends in hold and a start from zero. The power-good comparator compares the divider's tap with the unfiltered vref_in, with about 2.5% of hysteresis, and drives an open-drain hv NMOS on pg whose gate is pulled to VIN by default.
 
 ```
- VREF ──[ldo_reffilt]── vref ────────┐
-             ▲ start                 │     ldo_core
-             │                ┌──────┴─────────┐
-        [ldo_bias] ─ nbias ─► │   ldo_erramp   │ gate            VIN
-                              │ fb   (+)       ├──────┬──────[ldo_pass]
-                              │ vref (-)       │      │            │
-                              └────────────────┘  [ldo_comp]       │
-                                     ▲             Rz + Cc         │
-                                     │ fb             │            │
-                                [ldo_divider] ◄───────┴── VOUT ────┘
-                                                           │
-                                                      [ldo_cout] 100 pF
+ VREF ─ vref_in ─[ldo_reffilt]── vref ───────┐
+   │      │        ▲ hold  ▲ fb              │      ldo_core
+   │   [ldo_hold] ─┘       │          ┌──────┴─────────┐
+   │    ▲ start, nbias     │          │   ldo_erramp   │ gate              VIN
+   │    │   hold ─► gate pull-up,     │ fb   (+)       ├──────┬───────[ldo_pass]
+   │    │           VOUT discharge    │ vref (-)       │      │             │
+   │ [ldo_bias] ─ nbias ─────────────►└────────────────┘  [ldo_comp]        │
+   │                                         ▲             Rz + Cc          │
+   └──► [ldo_pg] ◄─ pg_tap ─┐                │ fb             │             │
+           │ hold           └─────── [ldo_divider] ◄──────────┴─── VOUT ────┘
+           ▼                                                        │
+           pg (open drain)                                  [ldo_cout] 100 pF
 ```
 
 FB drives the pair device on the mirror's diode side, which is non-inverting to the gate, so a rise in VOUT turns the pass device down.
+
+| Pin | Type | Description |
+|---|---|---|
+| vin | supply | 2.2 to 3.6 V |
+| vref | analog input | 1.2 V reference, fed through 10 kOhm in every bench; draws no DC current in any state |
+| vout | analog output | 1.8 V, 0 to 5 mA, 100 pF on chip |
+| pg | open drain | high (released) once VOUT is above about 92% of 1.8 V, low from VIN of about 1.2 V up otherwise; every bench pulls it up through 100 kOhm to 1.8 V with 10 pF |
+| vss | ground | ground and substrate |
 
 ## Results
 
