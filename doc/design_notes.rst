@@ -121,13 +121,13 @@ The first power-good cell failed pg_dip on the dip to 0 V (25 us against 5 us at
 Operating point without the transient fallback
 ----------------------------------------------
 
-op_direct runs a plain operating point with ngspice's transient fallback turned off. On the extracted core of the first drawn revision it converged at tt and fast and failed at slow, -40 C, no load. Source stepping stalls near VIN 0.75 V with nbias at about 0.2 V, where the beta multiplier moves from its dead state to its running one; the solution path folds there, and stepping cannot follow a fold. With the new cells it fails at slow, -40 C, 0 and 5 mA on the schematic, and on the extracted core at three of the four tt points as well. Three attempts were recorded, each on the slow, -40 C, no-load point first:
+op_direct runs a plain operating point with ngspice's transient fallback turned off. On the extracted core of the first drawn revision it converged at tt and fast and failed at slow, -40 C, no load. Source stepping stalls near VIN 0.75 V with nbias at about 0.2 V, where the beta multiplier moves from its dead state to its running one; the solution path folds there, and stepping cannot follow a fold. With the new cells it fails at slow, -40 C, 0 and 5 mA on the schematic, and on the extracted core at most points. Three attempts were recorded, each on the slow, -40 C, no-load point first:
 
 1. An always-on 0.5/50 um PMOS from VIN into nbias, so that the dead state no longer exists. The point converged at every corner (VOUT 1.8002 to 1.8049 V, schematic), but the trickle lifted the whole bias and the ground current at tt rose from 123.8 to 132.7 uA, past the locked 130 uA.
 2. The diode under the start-up injection device removed, so that injection starts one threshold earlier, now that the C_f switch no longer hangs on start. The 5 mA point converged and the no-load point still failed.
 3. A trickle four times weaker (four 0.5/50 um devices in series). The point still failed, and the ground current already rose by 2.5 uA.
 
-op_direct stays in signoff/pending with its best figure: it converges at the fast corner and at the points named in the pending list, within 1.7998 to 1.8049 V wherever it converges. The benches keep the 300 us transient fallback, whose figures agree with the direct points where both exist.
+op_direct stays in signoff/pending with its best figure. In the sign-off run of this revision it converged on the extracted core at one of its 12 points (tt, -40 C, 5 mA, 1.8002 V) and failed at the others. The benches keep the 300 us transient fallback, whose figures agree with the direct points where both exist.
 
 Gate vias of short devices
 --------------------------
