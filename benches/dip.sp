@@ -5,8 +5,6 @@
 * lower, VOUT's further fall counts against the delay, so the figure errs on the strict side.
 .param vout_pgfall=1.61
 .csparam vout_pgfall={vout_pgfall}
-.param t_restart={vdip < 1.8 ? 45u + 10u*(1.8 - vdip)/(3.3 - vdip) : 45u}
-.csparam t_restart={t_restart}
 
 * The dip starts at 20 us and VIN is back at 3.3 V at 55 us, at every corner.
 vin vin 0 pwl(0 3.3 20u 3.3 25u {vdip} 45u {vdip} 55u 3.3)
@@ -36,11 +34,10 @@ let last_out = vecmax(time*outside*late)
 let recovery = (last_out - 55u)*1e6*(last_out gt 55u)
 echo "dip_recovery_us = $&recovery"
 
-* restart level: the filtered reference against FB where VIN, on its way back, passes 1.8 V and the
-* loop can take over again (where VIN turns back up, for the shallower dips), so that the return
+* restart level: the filtered reference against FB where VIN turns back up, so that the return
 * starts from VOUT's own level rather than from a reference left at 1.2 V
-meas tran vref_end find v(xdut.xloop.xcore.vref) at=$&t_restart
-meas tran fb_end find v(xdut.fb) at=$&t_restart
+meas tran vref_end find v(xdut.xloop.xcore.vref) at=45u
+meas tran fb_end find v(xdut.fb) at=45u
 let restart = abs(vref_end - fb_end)*1e3
 echo "restart_mv = $&restart"
 

@@ -3,7 +3,7 @@ dawn-rail datasheet
 
 dawn-rail is a capless 1.8 V low-dropout regulator for the analog and I/O rail of a power-management chip, on IHP SG13G2 with sg13_hv devices. It takes VIN from 2.2 to 3.6 V and a 1.2 V reference, and delivers 0 to 5 mA into 100 pF of on-chip cap_cmim. Dropout at 5 mA is 106.6 mV in the worst case (slow corner, 85 C, extracted core, from the sign-off run of this revision named below) against the 300 mV that the specification allows. There is no trim and no logic, so every figure below is untrimmed.
 
-The loop has two stages. The error amplifier (an hv NMOS pair with a PMOS mirror load and an NMOS tail) drives the gate of a PMOS common-source pass device, and a Miller capacitor Cc in series with an rppd nulling resistor Rz runs from that gate to VOUT. An rppd divider with R1:R2 = 1:2 closes the loop, and its bleed of about 106 uA (divider bench, schematic, tt) sets gm2 at no load. A beta-multiplier reference with a start-up branch biases the amplifier, and an RC filter on the reference input gives a soft start that settles in 25 to 35 us (row startup_settle, extracted core). A switch across the filter capacitor holds it empty until the bias runs, so VOUT cannot overshoot when VREF is already up as VIN rises.
+The loop has two stages. The error amplifier (an hv NMOS pair with a PMOS mirror load and an NMOS tail) drives the gate of a PMOS common-source pass device, and a Miller capacitor Cc in series with an rppd nulling resistor Rz runs from that gate to VOUT. An rppd divider with R1:R2 = 1:2 closes the loop, and its bleed of about 106 uA (divider bench, schematic, tt) sets gm2 at no load. A beta-multiplier reference with a start-up branch biases the amplifier, and an RC filter on the reference input gives a soft start that settles in 25 to 35 us (row startup_settle, extracted core). Hold, high by default, keeps the pass device off, C_f empty and VOUT discharged until the bias runs and VREF is present, so VOUT cannot overshoot when VREF is already up as VIN rises. A power-good output reports VOUT above about 92% of 1.8 V.
 
 Pins
 ----
@@ -23,6 +23,9 @@ Pins
    * - vout
      - analog output
      - regulated 1.8 V, 0 to 5 mA. The 100 pF output capacitor is on chip, and no external capacitor is needed.
+   * - pg
+     - open-drain output
+     - power-good, released (high through the next stage's pull-up) once VOUT passes about 92% of 1.8 V, and pulled low again below about 89.5%. It is held low from VIN of about 1.2 V up whenever VOUT is low, hold is high or VREF is missing, and sinks 1 mA at no more than 0.11 V. Every bench pulls it up through 100 kOhm to 1.8 V with 10 pF.
    * - vss
      - ground
      - ground and substrate
@@ -49,11 +52,31 @@ Every figure is simulated at three corners. tt is typical MOS and passives at 3.
 Electrical characteristics
 --------------------------
 
-The table below holds every row of the specification and every row that the project adds, each with its limit, the least and greatest figure over the corners, the corner where it is worst, and its source. It comes from ``signoff run signoff/dawn_rail.toml`` and ``signoff run signoff/ldo_core.toml`` on this revision, and both verdicts were SIGNOFF PASS. Source E is the core (bias, error amplifier, Cc with Rz and the reference filter) extracted from its drawn layout, with the pass device, divider and output capacitor as schematics. S is a schematic figure, M a figure of the real-number model and L one of the drawn geometry. The two stretch rows (undershoot and noise) are printed and gate nothing, and both are met.
+The table below holds every row of the specification and every row that the project adds, each with its limit, the least and greatest figure over the corners, the corner where it is worst, and its source. It comes from ``signoff run signoff/dawn_rail.toml`` and ``signoff run signoff/ldo_core.toml`` on this revision. The verdict of the first is SIGNOFF OPEN, because its two misses (dip_overshoot and op_direct) are on the pending list, and that of the second SIGNOFF PASS. Source E is the core (bias, hold, error amplifier, Cc with Rz, the reference filter with its switches and tracking, and power-good) extracted from its drawn layout, with the pass device, divider and output capacitor as schematics. S is a schematic figure, M a figure of the real-number model and L one of the drawn geometry. The two stretch rows (undershoot and noise) are printed and gate nothing, and both are met.
 
 .. include:: tables/electrical.rst
 
 A few rows need a word. The phase margin is lowest at the fast corner with no load (65.9 degrees), where gm2 is smallest, and PSRR at 100 kHz is lowest at the slow corner at 5 mA and VIN 2.5 V (21.6 dB against 20 dB), because the crossover is lowest there. The bench load is an hv NMOS sink mirrored 1:50 from a bench current, and at its 5 mA setting it sinks about 5.17 mA, so the 5 mA rows run slightly above their load. Some operating points of the regulation, lowvin, loop, psrr and load_step benches are found only through ngspice's transient fallback, which the configuration runs to 300 us. The design notes give the details.
+
+The corner table gives each row of the specification at each corner, from the same run.
+
+.. include:: tables/corners.rst
+
+Hold, soft start and power-good
+-------------------------------
+
+Three small blocks in the core keep VOUT sane outside regulation.
+
+Hold (ldo_hold) is high by default. Three single cmim units set hold, its complement and the release node by capacitive division before any device conducts, and the inverters' device ratios keep them there, so hold follows VIN from the first hundreds of millivolts without any bias. While hold is high, a 40/0.4 um PMOS pulls the pass gate to VIN, a 200/0.45 um NMOS discharges VOUT, a shunt switch empties C_f while a series switch disconnects R_f from vref_in, and PG is pulled low. Hold falls only when the running bias (start low, its mirrors conducting) and a VREF-present comparator release it together. That comparator is an NMOS with its gate on vref_in against a bias current, so it trips at about 0.75 to 0.86 V of vref_in (design runs, schematic) on a threshold that does not come from VREF. Hold has no VIN threshold of its own, and on the dropout sweep it stays low down to the sweep's end at 1.7 V (row hold_margin), so the dropout row keeps measuring the pass device.
+
+The series switch is an hv PMOS whose well sits on vref_in, so vref_in draws no DC current in any state, including VIN below VREF (row vref_in_load, at most 0.23 mV of error against the 1 mV allowed).
+
+The soft start is the RC filter on the reference, with a tracking comparator in ldo_reffilt. While the loop is saturated in dropout, FB falls below the filtered reference, and once it is 54 to 79 mV below (design runs, schematic, over the corners), the comparator pulls C_f down to that distance above FB. When VIN returns, the first stage is nearly balanced, and the reference climbs from VOUT's own level through R_f and C_f. A dip that stops the bias raises hold instead, and the return is then a start from zero. The dip bench runs VIN from 3.3 V down to 0, 0.8, 1.2, 1.6, 1.8 and 2.0 V in 5 us, holds 20 us and returns in 10 us, at 0 and 5 mA. Row dip_restart holds the filtered reference within 150 mV of FB where VIN turns back up from a dip that leaves it at 1.2 V or above: the tracking holds it 55 to 80 mV above FB at 1.6 V and 95 to 125 mV at 1.2 V (dip bench, extracted core, every corner), where a reference left at 1.2 V would sit 135 to 500 mV above. Every dip meets its 5% overshoot limit except the dip to 1.8 V at no load (7.4% at the slow corner): there VOUT sits only a few mV low, the tracking cannot see it, and the first stage winds the gate down to its floor. The design notes record three attempts at it, and the row stays on the pending list.
+
+.. image:: plots/dip.png
+   :alt: VOUT, VIN and PG through a VIN dip to 1.6 V for 20 us at the three corners, no load
+
+The power-good comparator (ldo_pg) compares the divider's tap, 11/15 of VOUT, with the unfiltered vref_in, so it does not read good while the soft start still holds FB on a low reference. Cross-coupled PMOS loads give it about 2.5% of 1.8 V of hysteresis. Its output stage drives the gate of the open-drain NMOS from a node that swings between vss and VIN, and a weak always-on pull-up with a capacitor to VIN holds that gate at VIN by default, so PG sinks from VIN of about 1.2 V up, also when the bias is dead. PG falls within about 1.2 us of VOUT crossing its falling threshold in every dip (row pg_dip), and it stays high through the 0.1 to 5 mA load step (row pg_load_step).
 
 Error budget
 ------------
@@ -78,7 +101,7 @@ Area
 .. image:: plots/layout.png
    :alt: drawn core ldo_core from build/gds/ldo_core.gds
 
-The drawn core holds the C_f (4 x 4 units) and Cc (3 x 3 units) arrays at the bottom, the rppd segments above Cc, then the NMOS row in its substrate-tie ring and the PMOS row in its NWell. The input pair and the mirror are each laid out ABBA with dummies, and the beta multiplier's unit device sits between two pairs of its K = 4 partner.
+The drawn core holds the C_f (4 x 4 units) and Cc (3 x 3 units) arrays at the bottom, with a column of hold's and PG's single cmim units beside Cc, the rppd segments above Cc, then the NMOS row in its substrate-tie ring and the PMOS row in its NWell. A second island above them holds hold, the reference filter's switches and tracking, and power-good, with its own channel. The input pair and the mirror are each laid out ABBA with dummies, as is the PG comparator's pair, and the beta multiplier's unit device sits between two pairs of its K = 4 partner. Hold, the tracking and power-good took the core from 45,898 to 68,239 um², well past the 0.01 mm² that their plan allowed: their devices need a second island and channel, and hold's three capacitors a column of their own.
 
 Real-number model
 -----------------
@@ -140,7 +163,9 @@ Every curve below is drawn by scripts/plots.py (``make plots``) from the plot be
 .. image:: plots/load_step.png
    :alt: VOUT for a 0.1 to 5 mA load step with 1 us edges at the three corners
 
+The dip plot is in the section on hold, the soft start and power-good above.
+
 Not yet built
 -------------
 
-Soft-start beyond the reference filter and a power-good comparator are later work, and both stay on the pending list.
+The enable input with its shutdown state, and the pass device, divider and output capacitor drawn, are later work on the pending list. The model does not carry hold, the tracking or power-good yet: it still empties C_f below its measured bias turn-on, and no row compares it with the transistors on a dip.

@@ -393,24 +393,23 @@ lassign [mos_row sg13_hv_pmos up2 $pmos2_y 3.0 {
     msense    4  1   1  pg_sense   tap_side   vin
     mup       2  0.5 1  pg_off     pg_sense   vin
 }] pmos2_right pmos2_top
-set well2 [list 1.0 [expr {$pmos2_y - 1.6}] [expr {$pmos2_right + 2.0}] [expr {$pmos2_top + 1.6}]]
-lassign $well2 x1 y1 x2 y2
-rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
-tie_ring hvnsc hvnsd {*}$well2
-stack [expr {$x2 - 0.6}] $y2 1 2
-request up2 vin [expr {$x2 - 0.6}] $y2
+# an NWell with its tie ring on the box, tied to net at its top right corner
+proc tied_well {x1 y1 x2 y2 net} {
+    rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+    tie_ring hvnsc hvnsd $x1 $y1 $x2 $y2
+    stack [expr {$x2 - 0.6}] $y2 1 2
+    request up2 $net [expr {$x2 - 0.6}] $y2
+}
+set well2_right [expr {$pmos2_right + 2.0}]
+tied_well 1.0 [expr {$pmos2_y - 1.6}] $well2_right [expr {$pmos2_top + 1.6}] vin
 
 # The series switch has its bulk on vref_in, so that no junction conducts from vref_in to VIN
 # while VIN is below VREF. It sits in a well of its own.
-set xseries [expr {$x2 + 6.0}]
+set xseries [expr {$well2_right + 6.0}]
 lassign [mos mseries sg13_hv_pmos $xseries $pmos2_y 5 0.5 2 rf0 hold vref_in up2] x1 y1 x2 y2
-set series_well [list [expr {$x1 - 1.6}] [expr {$pmos2_y - 1.6}] [expr {$x2 + 1.6}] [expr {$pmos2_top + 1.6}]]
-lassign $series_well x1 y1 x2 y2
-rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
-tie_ring hvnsc hvnsd {*}$series_well
-stack [expr {$x2 - 0.6}] $y2 1 2
-request up2 vref_in [expr {$x2 - 0.6}] $y2
-set island_right [expr {$x2 + 2.0}]
+set series_right [expr {$x2 + 1.6}]
+tied_well [expr {$x1 - 1.6}] [expr {$pmos2_y - 1.6}] $series_right [expr {$pmos2_top + 1.6}] vref_in
+set island_right [expr {$series_right + 2.0}]
 
 # second channel, levels above a VIN track
 set channel2_base [expr {$pmos2_top + 6.0}]

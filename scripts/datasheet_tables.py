@@ -334,7 +334,7 @@ def electrical_rows(runs):
 def electrical_notes(runs, missed):
     notes = [
         "The worst figure of a row is the one closest to its limit or furthest past it. "
-        "Source E means the core (bias, error amplifier, Cc with Rz, reference filter) extracted from its layout, "
+        "Source E means the core (bias, hold, error amplifier, Cc with Rz, reference filter, power-good) extracted from its layout, "
         "S the schematic, M the model and L the drawn geometry. The tags are those of the rows themselves."
     ]
     drawn = sorted(set().union(*(run.config.drawn for run in runs)))

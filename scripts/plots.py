@@ -158,6 +158,18 @@ def new_figure(plt, rows=1):
     return figure, [row[0] for row in axes]
 
 
+def stacked_axes(plt):
+    """A figure with a tall upper axes over a short lower one that shares its time axis."""
+    figure = plt.figure(figsize=(WIDTH_PX / DPI, HEIGHT_PX / DPI), dpi=DPI)
+    grid = figure.add_gridspec(2, 1, height_ratios=[3, 1])
+    upper = figure.add_subplot(grid[0])
+    lower = figure.add_subplot(grid[1], sharex=upper)
+    upper.tick_params(labelbottom=False)
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.3)
+    return figure, upper, lower
+
+
 def caption(config, name, what):
     bench, corners, _, _, setting = RUNS[name]
     return f"{what}\n{config}, bench {bench}, {', '.join(corners)}, {setting}, core extracted from its layout"
@@ -246,10 +258,7 @@ def plot_dropout(plt, config, sim_dir, path):
 
 def plot_load_step(plt, config, sim_dir, path):
     runs = runs_of(sim_dir, "load_step", ["time", "vout", "load_ma"], "undershoot_mv")
-    figure = plt.figure(figsize=(WIDTH_PX / DPI, HEIGHT_PX / DPI), dpi=DPI)
-    grid = figure.add_gridspec(2, 1, height_ratios=[3, 1])
-    vout = figure.add_subplot(grid[0])
-    load = figure.add_subplot(grid[1], sharex=vout)
+    figure, vout, load = stacked_axes(plt)
     for run in runs:
         time_us = [t * 1e6 for t in run["data"]["time"]]
         vout.plot(time_us, run["data"]["vout"], color=COLORS[run["corner"]],
@@ -258,9 +267,6 @@ def plot_load_step(plt, config, sim_dir, path):
     vout.set_ylabel("VOUT (V)")
     load.set_ylabel("load set (mA)")
     load.set_xlabel("time (us)")
-    vout.tick_params(labelbottom=False)
-    for axes in (vout, load):
-        axes.grid(True, linewidth=0.3)
     vout.legend(loc="lower right")
     vout.set_title(caption(config, "load_step", "Load step 0.1 to 5 mA with 1 us edges"))
     save(plt, figure, path)
@@ -268,10 +274,7 @@ def plot_load_step(plt, config, sim_dir, path):
 
 def plot_dip(plt, config, sim_dir, path):
     runs = runs_of(sim_dir, "dip", ["time", "vin", "vout", "pg"], "dip_overshoot_pct")
-    figure = plt.figure(figsize=(WIDTH_PX / DPI, HEIGHT_PX / DPI), dpi=DPI)
-    grid = figure.add_gridspec(2, 1, height_ratios=[3, 1])
-    vout = figure.add_subplot(grid[0])
-    pg = figure.add_subplot(grid[1], sharex=vout)
+    figure, vout, pg = stacked_axes(plt)
     for run in runs:
         time_us = [t * 1e6 for t in run["data"]["time"]]
         color = COLORS[run["corner"]]
@@ -283,9 +286,6 @@ def plot_dip(plt, config, sim_dir, path):
     vout.set_ylabel("voltage (V)")
     pg.set_ylabel("PG (V)")
     pg.set_xlabel("time (us)")
-    vout.tick_params(labelbottom=False)
-    for axes in (vout, pg):
-        axes.grid(True, linewidth=0.3)
     vout.legend(loc="lower right")
     vout.set_title(caption(config, "dip", "VIN dip from 3.3 to 1.6 V for 20 us and its recovery"))
     save(plt, figure, path)
