@@ -130,9 +130,9 @@ Its parameters come from block runs at the same corner inside the model bench (s
 
 .. include:: tables/model.rst
 
-The model bench (``python3 scripts/model_bench.py``, bench model of signoff/dawn_rail.toml) runs the model in both simulators and the regulator on transistors over VIN 2.5 to 3.6 V in 0.1 V steps at 0, 2.5 and 5 mA. Each model point is read at the end of a 30 us hold, after a check that it moved less than 0.05 mV over the last 5 us. The model's settled VOUT stays within 0.026 mV of the transistors at every corner (rows model_icarus and model_verilator), and the two simulators agree to the last printed digit. The model's own dropout at 5 mA, found as the dropout bench finds it on a VIN ramp from 3.3 to 1.7 V, is 84.9 mV at -40 C and 106.9 mV at 85 C at the slow corner, against 82.4 and 106.6 mV on the transistors.
+The model bench (``python3 scripts/model_bench.py``, bench model of signoff/dawn_rail.toml) runs the model in both simulators and the regulator on transistors over VIN 2.5 to 3.6 V in 0.1 V steps at 0, 2.5 and 5 mA. Each model point is read at the end of a 30 us hold, after a check that it moved less than 0.05 mV over the last 5 us. The model's settled VOUT stays within 0.068 mV of the transistors at every corner (rows model_icarus and model_verilator), and the two simulators agree to the last printed digit. The model's own dropout at 5 mA, found as the dropout bench finds it on a VIN ramp from 3.3 to 1.7 V, is 84.9 mV at -40 C and 106.9 mV at 85 C at the slow corner, against 82.4 and 106.6 mV on the transistors.
 
-The same bench runs the 0.1 to 5 mA load step and the 10 us VIN ramp on the transistors, and replays their VIN and load current into the model. The model's undershoot is 0.94 to 0.97 times that of the transistors, and its settling time after the ramp 0.90 to 0.96 times. Both ratios are held between 0.8 and 1.2 by project rows, since the long records below rest on them.
+The same bench runs the 0.1 to 5 mA load step and the 10 us VIN ramp on the transistors, and replays their VIN and load current into the model. The model's undershoot is 0.94 to 0.97 times that of the transistors, and its settling time after the ramp 0.83 to 0.85 times. Both ratios are held between 0.8 and 1.2 by project rows, since the long records below rest on them. The settling ratio fell from 0.90 to 0.96 when hold came into the core, because the transistors now start their soft start only once hold releases, at a higher VIN than the model's bias turn-on.
 
 Long records
 ~~~~~~~~~~~~
@@ -141,7 +141,7 @@ The records that are too long for CI run on the model with ``make records``, whi
 
 .. include:: records.rst
 
-Every record meets the figures of the specification that it can be held to, from ``make records`` on this revision (model, Verilator). The slow ramp brings VOUT within 1% of its final value once VIN passes about 1.87 V, with under 0.01% of overshoot, the worst undershoot over the 120 load steps is 72.4 mV at the slow corner, and every settled level lies between 1.7998 and 1.8030 V.
+Every record meets the figures of the specification that it can be held to, from ``make records`` on the revision before hold, the soft start and power-good came into the core (model, Verilator). The records were not run again on this revision. The slow ramp brings VOUT within 1% of its final value once VIN passes about 1.87 V, with under 0.01% of overshoot, the worst undershoot over the 120 load steps is 72.4 mV at the slow corner, and every settled level lies between 1.7998 and 1.8030 V.
 
 Curves
 ------

@@ -154,3 +154,18 @@ After a dip to 1.8 V at no load, VOUT overshoots by 7.0 to 7.4% (dip bench, sche
 3. The same clamp with its offset lowered (the dead-zone sink from 19/2 to 15/2 um). The extracted fast corner read 4.44%, but at the slow corner VOUT fell from its 1.879 V peak to 1.506 V within 0.5 us.
 
 A fall to 84% of 1.8 V after a dip is worse than a 7% overshoot, so the clamp is not in the design. dip_overshoot stays in signoff/pending with its best figure, the 7.24% of the design as it stands (tt, no load, dip to 1.8 V), and its other 66 cases are met. A fix would have to stop the first stage winding up while VOUT sits a few mV low in dropout, which neither a threshold on FB nor one on the gate can tell from a heavy load at low VIN.
+
+A core held off in its own configuration
+----------------------------------------
+
+The first run of signoff/ldo_core.toml with hold in the core read core_gm1 of 0.68 uS and core_offset of -25 mV at the slow corner. The bench's operating point fell back to ngspice's transient, which signoff/ldo_core.toml left at its default of 10 us, while the regulator's configuration already ran it to 300 us. After 10 us hold had not released the core yet, so C_f was still empty and the first stage sat saturated. signoff/ldo_core.toml now runs the same 300 us fallback, and the slow corner reads 94.8 uS and -0.95 mV (core_gm bench, extracted core).
+
+The restart level after a dip
+-----------------------------
+
+dip_restart holds the filtered reference within 150 mV of FB where VIN turns back up. Taken first where VIN came back through 1.8 V, it read 126 mV after the dip to 0.8 V at the slow corner, where hold had released again and the soft start had just begun from zero, which the row is not about. It is now taken where VIN turns back up, on the dips that leave VIN at 1.2 V or above. The tracking holds the reference 55 to 80 mV above FB at 1.6 V and 95 to 124 mV at 1.2 V, where its mirrors have little headroom (dip bench, extracted core, every corner). With the tracking cut (the track_cut fault, by hand at tt) the reference stayed at 1.2 V, 134 to 197 mV above FB at 1.6 V and 401 to 497 mV at 1.2 V.
+
+Gate-source voltages of VIN in the logic-like stages
+----------------------------------------------------
+
+The plan keeps every gate-source voltage at or below 3.3 V at VIN 3.6 V in steady state. The inverters of hold, PG's output stage and the open-drain PG device switch between the rails, so in steady state several of them hold a full VIN across gate and source (for example the hold_n inverter's PMOS and the PG device while PG is low), as the bias cell's always-on start-up pull-up already did. This is 0.3 V above the nominal rating of the hv devices at the top of the VIN range. It is not mended here and no row checks it: a clamp would cost either static current or another threshold in series with every default-on path.

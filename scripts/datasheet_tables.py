@@ -220,12 +220,21 @@ def labelled(row, entries):
     return texts
 
 
+def not_measured(run, row):
+    """True where signoff judged the row an error, so that no value of it reached values.csv."""
+    items = [item for item in run.report["items"] if item.get("name") == row["name"]]
+    return bool(items) and items[0].get("status") == "error"
+
+
 def summary(run, row):
-    """Least, greatest and worst of a row, or None when the row was not run."""
+    """Least, greatest and worst of a row, None when the row was not run, or a mark where it ran and
+    signoff judged it an error with no value."""
     entries = run.values.get(row["name"])
     if not entries:
         if run.not_run(row):
             return None
+        if not_measured(run, row):
+            return {"not_measured": True}
         raise TableError(f"row {row['name']} has a bench in {run.config.path} but no value in {run.report['dir']}/spec/values.csv")
 
     figures = [entry["value"] for entry in entries]
@@ -309,7 +318,7 @@ ELECTRICAL_HEADER = ["Row", "Limit", "Least", "Greatest", "Worst at", "Source"]
 
 
 def electrical_rows(runs):
-    body, not_run, missed = [], [], []
+    body, not_run, missed, unmeasured = [], [], [], []
     for run in runs:
         items = {item.get("name"): item for item in run.report["items"]}
         for row in run.config.rows:
@@ -324,14 +333,18 @@ def electrical_rows(runs):
                 item = items.get(row["name"])
                 if item is None:
                     raise TableError(f"row {row['name']} is not judged in {run.report['dir']}/report.json")
-                if item.get("status") != "pass":
+                if item.get("status") != "pass" and not found.get("not_measured"):
                     missed.append(row["name"])
+            if found.get("not_measured"):
+                unmeasured.append(row["name"])
+                body.append([row_label(row), limit_text(row), "not measured", "", "", source_of(row)])
+                continue
             body.append([row_label(row), limit_text(row), with_unit(number(found["least"]), unit),
                          with_unit(number(found["greatest"]), unit), found["worst_at"], source_of(row)])
-    return body, not_run, missed
+    return body, not_run, missed, unmeasured
 
 
-def electrical_notes(runs, missed):
+def electrical_notes(runs, missed, unmeasured=()):
     notes = [
         "The worst figure of a row is the one closest to its limit or furthest past it. "
         "Source E means the core (bias, hold, error amplifier, Cc with Rz, reference filter, power-good) extracted from its layout, "
@@ -353,14 +366,16 @@ def electrical_notes(runs, missed):
         notes.append(text)
     if missed:
         notes.append("Rows that missed their limit in this run: " + sentence_list(missed) + ".")
+    if unmeasured:
+        notes.append("Rows that gave no value in this run, which signoff judges as errors: " + sentence_list(list(unmeasured)) + ".")
     return notes
 
 
 def write_electrical(runs, out):
-    body, not_run, missed = electrical_rows(runs)
+    body, not_run, missed, unmeasured = electrical_rows(runs)
     text = [".. " + generated_by(runs), ""]
     text += simple_table(ELECTRICAL_HEADER, body)
-    text += [""] + [escape(note) + "\n" for note in electrical_notes(runs, missed)]
+    text += [""] + [escape(note) + "\n" for note in electrical_notes(runs, missed, unmeasured)]
     out.write("\n".join(text).rstrip("\n") + "\n")
     return not_run
 
@@ -399,6 +414,9 @@ def corner_rows(runs):
             if not entries and run.not_run(row):
                 body.append([row_label(row), limit_text(row), "not run", "", "", source_of(row)])
                 continue
+            if not entries and not_measured(run, row):
+                body.append([row_label(row), limit_text(row), "not measured", "", "", source_of(row)])
+                continue
             if not entries:
                 raise TableError(f"row {row['name']} has a bench in {run.config.path} but no value in {run.report['dir']}/spec/values.csv")
             check_source(run, row, entries)
@@ -420,10 +438,10 @@ def write_corners(runs, out):
 
 
 def readme_block(runs):
-    body, not_run, missed = electrical_rows(runs)
+    body, not_run, missed, unmeasured = electrical_rows(runs)
     lines = [f"<!-- {generated_by(runs)} -->", ""]
     lines += markdown_table(ELECTRICAL_HEADER, body)
-    for note in electrical_notes(runs, missed):
+    for note in electrical_notes(runs, missed, unmeasured):
         lines += ["", note]
     return lines, not_run
 

@@ -23,7 +23,7 @@ RUNS = {
     "startup": ("plot_startup", ["tt", "slow", "fast"], "vdd=3.3", "startup.txt", "5 mA"),
     "dropout": ("plot_dropout", ["slow"], "temp=-40,85", "dropout.txt", "-40 and 85 C"),
     "load_step": ("plot_load_step", ["tt", "slow", "fast"], None, "load_step.txt", "corner VIN"),
-    "dip": ("plot_dip", ["tt", "slow", "fast"], "vdip=1.6", "dip.txt", "dip to 1.6 V, no load"),
+    "dip": ("plot_dip", ["tt", "slow", "fast"], "vdd=3.3", "dip.txt", "dip to 1.6 V, no load"),
 }
 
 

@@ -147,6 +147,34 @@ test_corners_without_values() {
   refused corners
 }
 
+# a row that ran and gave no value, which signoff judges as an error
+no_value() {
+  local status=$1
+  garbled run/spec/values.csv '/^phase_margin,/d'
+  python3 - "$scratch/case/run/report.json" "$status" <<'PY'
+import json, sys
+path, status = sys.argv[1], sys.argv[2]
+report = json.load(open(path))
+for item in report["checks"]["spec"]["items"]:
+    if item["name"] == "phase_margin":
+        item["status"] = status
+json.dump(report, open(path, "w"), indent=2)
+PY
+}
+
+test_row_with_no_value() {
+  no_value error
+  [[ "$(row_line phase_margin "$scratch/case")" == "phase_margin at least 45 deg not measured E" ]] || { row_line phase_margin "$scratch/case"; return 1; }
+  tables electrical "$scratch/case" 2>/dev/null | grep -q "which signoff judges as errors: phase_margin\." || { echo "no note on the row"; return 1; }
+  [[ "$(corner_line phase_margin "$scratch/case")" == "phase_margin at least 45 deg not measured E" ]] || { corner_line phase_margin "$scratch/case"; return 1; }
+}
+
+test_row_missing_values_that_passed_is_refused() {
+  no_value pass
+  refused electrical
+  refused corners
+}
+
 # budget
 test_budget_sum_and_rss() {
   # terms 3.00, 1.80, 1.80, 0.50, 1.20 and 2.50 mV

@@ -1,9 +1,10 @@
 * dawn_rail plot_dip: VIN dips from 3.3 V to {vdip} and returns, with PG, written out for the datasheet
 .include ../../spice/dawn_rail.spice
-.param iload=0 vdip=1.6
+.param vdd=3.3 iload=0 vdip=1.6
 
-* as in the dip bench: VIN falls at 20 us in 5 us, stays 20 us and is back at 3.3 V at 55 us
-vin vin 0 pwl(0 3.3 20u 3.3 25u {vdip} 45u {vdip} 55u 3.3)
+* as in the dip bench: VIN falls at 20 us in 5 us, stays 20 us and is back at 55 us, from and to vdd,
+* which the plot run sets to 3.3 V at every corner
+vin vin 0 pwl(0 {vdd} 20u {vdd} 25u {vdip} 45u {vdip} 55u {vdd})
 vref vref_src 0 1.2
 rref vref_src vref 10k
 xdut vin vref vout 0 pg dawn_rail
