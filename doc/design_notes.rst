@@ -169,3 +169,8 @@ Gate-source voltages of VIN in the logic-like stages
 ----------------------------------------------------
 
 The plan keeps every gate-source voltage at or below 3.3 V at VIN 3.6 V in steady state. The inverters of hold, PG's output stage and the open-drain PG device switch between the rails, so in steady state several of them hold a full VIN across gate and source (for example the hold_n inverter's PMOS and the PG device while PG is low), as the bias cell's always-on start-up pull-up already did. This is 0.3 V above the nominal rating of the hv devices at the top of the VIN range. It is not mended here and no row checks it: a clamp would cost either static current or another threshold in series with every default-on path.
+
+`make` in a fresh clone
+-----------------------
+
+`make`, the README's first command, stopped in a fresh clone with "layout of ldo_core: there is no file build/gds/ldo_core.gds", because its target built the netlists and the model but not the layout that its benches simulate. With the layout added it stopped once more: at tt alone, line_regulation read 0.156 mV against its 5 mV limit, which signoff took for a figure printed without its unit's prefix. The figure is right, so the regulation bench lists line_mv under as_printed. .ci/run now runs `make` on the clean clone before `make check`.
