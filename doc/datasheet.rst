@@ -71,7 +71,7 @@ Hold (ldo_hold) is high by default. Three single cmim units set hold, its comple
 
 The series switch is an hv PMOS whose well sits on vref_in, so vref_in draws no DC current in any state, including VIN below VREF (row vref_in_load, at most 0.23 mV of error against the 1 mV allowed).
 
-The soft start is the RC filter on the reference, with a tracking comparator in ldo_reffilt. While the loop is saturated in dropout, FB falls below the filtered reference, and once it is 54 to 79 mV below (design runs, schematic, over the corners), the comparator pulls C_f down to that distance above FB. When VIN returns, the first stage is nearly balanced, and the reference climbs from VOUT's own level through R_f and C_f. A dip that stops the bias raises hold instead, and the return is then a start from zero. The dip bench runs VIN from 3.3 V down to 0, 0.8, 1.2, 1.6, 1.8 and 2.0 V in 5 us, holds 20 us and returns in 10 us, at 0 and 5 mA. Row dip_restart holds the filtered reference within 150 mV of FB where VIN turns back up from a dip that leaves it at 1.2 V or above: the tracking holds it 55 to 80 mV above FB at 1.6 V and 95 to 125 mV at 1.2 V (dip bench, extracted core, every corner), where a reference left at 1.2 V would sit 135 to 500 mV above. Every dip meets its 5% overshoot limit except the dip to 1.8 V at no load (7.4% at the slow corner): there VOUT sits only a few mV low, the tracking cannot see it, and the first stage winds the gate down to its floor. The design notes record three attempts at it, and the row stays on the pending list.
+The soft start is the RC filter on the reference, with a tracking comparator in ldo_reffilt. While the loop is saturated in dropout, FB falls below the filtered reference, and once it is 54 to 79 mV below (design runs, schematic, over the corners), the comparator pulls C_f down to that distance above FB. When VIN returns, the first stage is nearly balanced, and the reference climbs from VOUT's own level through R_f and C_f. A dip that stops the bias raises hold instead, and the return is then a start from zero. Note that a start from zero is soft only from about 1 V of VOUT up: below that the pair's inputs sit under its common-mode range, so VOUT first rises within about a microsecond to near 1 V and then follows the filter, as the start-up plot shows. The dip bench runs VIN from 3.3 V down to 0, 0.8, 1.2, 1.6, 1.8 and 2.0 V in 5 us, holds 20 us and returns in 10 us, at 0 and 5 mA. Row dip_restart holds the filtered reference within 150 mV of FB where VIN turns back up from a dip that leaves it at 1.2 V or above: the tracking holds it 55 to 80 mV above FB at 1.6 V and 95 to 125 mV at 1.2 V (dip bench, extracted core, every corner), where a reference left at 1.2 V would sit 135 to 500 mV above. Every dip meets its 5% overshoot limit except the dip to 1.8 V at no load (7.4% at the slow corner): there VOUT sits only a few mV low, the tracking cannot see it, and the first stage winds the gate down to its floor. The design notes record three attempts at it, and the row stays on the pending list.
 
 .. image:: plots/dip.png
    :alt: VOUT, VIN and PG through a VIN dip to 1.6 V for 20 us at the three corners, no load
