@@ -34,9 +34,6 @@ if vref_on gt 0.5
     meas tran error_hold find error at=$&t_hold
     meas tran hold_level find hold at=$&t_hold
     meas tran vin_level find v(vin) at=$&t_hold
-    if hold_level lt 0.5*vin_level
-      echo "Error: hold was not high 0.2 us before its release"
-    end
 *   in regulation, under hold with VREF gone, and in regulation again
     meas tran error_run find error at=110u
     meas tran error_off find error at=150u
@@ -47,7 +44,13 @@ if vref_on gt 0.5
         let worst = $name
       end
     end
-    echo "vref_in_error_mv = $&worst"
+*   A hold that was not up 0.2 us before its release leaves the first point unmeasured, so no
+*   figure is printed then.
+    if hold_level lt 0.5*vin_level
+      echo "Error: hold was not high 0.2 us before its release"
+    else
+      echo "vref_in_error_mv = $&worst"
+    end
   else
     echo "Error: hold was never released"
   end
