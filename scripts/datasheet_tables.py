@@ -226,16 +226,22 @@ def not_measured(run, row):
     return bool(items) and items[0].get("status") == "error"
 
 
+def without_values(run, row):
+    """Why a row has no values: "not run" where its bench is not configured, "not measured" where signoff
+    judged it an error. Any other row without values is a broken input."""
+    if run.not_run(row):
+        return "not run"
+    if not_measured(run, row):
+        return "not measured"
+    raise TableError(f"row {row['name']} has a bench in {run.config.path} but no value in {run.report['dir']}/spec/values.csv")
+
+
 def summary(run, row):
     """Least, greatest and worst of a row, None when the row was not run, or a mark where it ran and
     signoff judged it an error with no value."""
     entries = run.values.get(row["name"])
     if not entries:
-        if run.not_run(row):
-            return None
-        if not_measured(run, row):
-            return {"not_measured": True}
-        raise TableError(f"row {row['name']} has a bench in {run.config.path} but no value in {run.report['dir']}/spec/values.csv")
+        return None if without_values(run, row) == "not run" else {"not_measured": True}
 
     figures = [entry["value"] for entry in entries]
     wheres = labelled(row, entries)
@@ -367,7 +373,7 @@ def electrical_notes(runs, missed, unmeasured=()):
     if missed:
         notes.append("Rows that missed their limit in this run: " + sentence_list(missed) + ".")
     if unmeasured:
-        notes.append("Rows that gave no value in this run, which signoff judges as errors: " + sentence_list(list(unmeasured)) + ".")
+        notes.append("Rows that gave no value in this run, which signoff judges as errors: " + sentence_list(unmeasured) + ".")
     return notes
 
 
@@ -411,14 +417,9 @@ def corner_rows(runs):
             if not row["locked"]:
                 continue
             entries = run.values.get(row["name"])
-            if not entries and run.not_run(row):
-                body.append([row_label(row), limit_text(row), "not run", "", "", source_of(row)])
-                continue
-            if not entries and not_measured(run, row):
-                body.append([row_label(row), limit_text(row), "not measured", "", "", source_of(row)])
-                continue
             if not entries:
-                raise TableError(f"row {row['name']} has a bench in {run.config.path} but no value in {run.report['dir']}/spec/values.csv")
+                body.append([row_label(row), limit_text(row), without_values(run, row), "", "", source_of(row)])
+                continue
             check_source(run, row, entries)
             worst = corner_worst(row, entries)
             unit = row.get("unit", "")

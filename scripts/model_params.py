@@ -31,6 +31,11 @@ PG_TAP = VOUT * 11 / 15
 # first stage is read with its filtered reference held at VREF.
 HELD_REFERENCE = f"vfilt xcore.vref 0 {VREF:g}"
 
+# the core as every block run holds it, PG's tap and pin on sources
+CORE = f"""vtap pg_tap 0 {PG_TAP:g}
+vpg pg 0 0
+xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core"""
+
 # The transfer sweep steps fb as SINH_SCALE*sinh(x), so that its steps are about 12 uV near balance,
 # where the gain is highest, and a few mV out at the edges of the window.
 SINH_SCALE = 0.5e-3
@@ -428,9 +433,7 @@ def core_swing(folder):
 vfb fb 0 {VREF - SWING:g}
 vout vout 0 {VOUT:g}
 {HELD_REFERENCE}
-vtap pg_tap 0 {PG_TAP:g}
-vpg pg 0 0
-xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core
+{CORE}
 xpass vin gate vout ldo_pass"""
     control = f"""save vin gate
 dc vin {first:g} {last:g} {step:g}
@@ -466,9 +469,7 @@ vgate gate 0 {gate:.6f}
 vfb fb 0 {VREF:g}
 vout vout 0 {VOUT:g}
 {HELD_REFERENCE}
-vtap pg_tap 0 {PG_TAP:g}
-vpg pg 0 0
-xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core"""
+{CORE}"""
     control = f"""save vgate#branch
 dc vfb {VREF - SWING:g} {VREF + SWING:g} {STAGE_STEP:g}
 wrdata core_stage.txt vgate#branch"""
@@ -500,9 +501,7 @@ vx x 0 0
 bfb fb 0 v = {VREF:g} + {SINH_SCALE:g}*sinh(v(x))*(1 - 2*odd(v(vin)))
 vout vout 0 {VOUT:g}
 {HELD_REFERENCE}
-vtap pg_tap 0 {PG_TAP:g}
-vpg pg 0 0
-xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core
+{CORE}
 xpass vin gate vout ldo_pass"""
     control = f"""save vin fb gate
 dc vx {-reach:.4f} {reach:.4f} {SINH_STEP:g} vin {first:g} {last:g} {step:g}
@@ -541,9 +540,7 @@ def core_ac(folder, vin, gate, fb):
 vgate gate 0 dc {gate:.6f} ac 0
 vout vout 0 dc {VOUT:g} ac 0
 vfb fb 0 {fb:.9f}
-vtap pg_tap 0 {PG_TAP:g}
-vpg pg 0 0
-xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core"""
+{CORE}"""
     control = """save vout#branch vgate#branch vref#branch vref_in
 alter vout acmag = 1
 ac dec 10 10 100meg
@@ -593,9 +590,7 @@ vref vref_src 0 {VREF:g}
 rref vref_src vref_in {RSOURCE:g}
 vfb fb 0 0
 vout vout 0 0
-vtap pg_tap 0 {PG_TAP:g}
-vpg pg 0 0
-xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core
+{CORE}
 xpass vin gate vin ldo_pass"""
     control = f"""save vin xcore.start xcore.vref
 tran {RAMP_STEP:g} {RAMP_TIME:g} 0 {RAMP_STEP:g}
