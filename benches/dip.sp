@@ -1,13 +1,15 @@
-* dawn_rail dip: VIN falls from 3.3 V to {vdip} in 5 us, stays 20 us and returns in 10 us
+* dawn_rail dip: VIN falls from 3.3 V to {vdip} in 5 us, stays 20 us and returns in {tret}
 .include ../spice/dawn_rail.spice
-.param iload=0 vdip=1.6
+.param iload=0 vdip=1.6 tret=10u
 * PG's falling threshold in VOUT, as designed (pg bench, typical corner). Where a sample trips
 * lower, VOUT's further fall counts against the delay, so the figure errs on the strict side.
 .param vout_pgfall=1.61
 .csparam vout_pgfall={vout_pgfall}
 
-* The dip starts at 20 us and VIN is back at 3.3 V at 55 us, at every corner.
-vin vin 0 pwl(0 3.3 20u 3.3 25u {vdip} 45u {vdip} 55u 3.3)
+* The dip starts at 20 us and VIN turns back up at 45 us, at every corner.
+.param tback={45u + tret}
+.csparam tback={tback}
+vin vin 0 pwl(0 3.3 20u 3.3 25u {vdip} 45u {vdip} {tback} 3.3)
 vref vref_src 0 1.2
 rref vref_src vref 10k
 xdut vin vref vout 0 pg dawn_rail
@@ -27,11 +29,11 @@ meas tran vout_peak max v(vout) from=20u to=160u
 let overshoot = (vout_peak - vout_settled)/vout_settled*100
 echo "dip_overshoot_pct = $&overshoot"
 
-* recovery: last time VOUT is more than 1% from its settled value, after VIN is back at 55 us
-let late = time ge 55u
+* recovery: last time VOUT is more than 1% from its settled value, after VIN is back at 3.3 V
+let late = time ge tback
 let outside = abs(v(vout) - vout_settled) gt 0.01*vout_settled
 let last_out = vecmax(time*outside*late)
-let recovery = (last_out - 55u)*1e6*(last_out gt 55u)
+let recovery = (last_out - tback)*1e6*(last_out gt tback)
 echo "dip_recovery_us = $&recovery"
 
 * restart level: the filtered reference against FB where VIN turns back up, so that the return
