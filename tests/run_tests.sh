@@ -70,6 +70,12 @@ test_model() {
   bash "$root/tests/test_model.sh"
 }
 
+# line bench measures
+test_line_measure() {
+  need ngspice python3 || return 1
+  bash "$root/tests/test_line_measure.sh"
+}
+
 # datasheet tables
 test_datasheet_tables() {
   need python3 || return 1

@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+# line bench measures on known waveforms
+set -uo pipefail
+
+cases=$(cd "$(dirname "$0")/cases/line" && pwd)
+failed=0
+
+# figure NAME from ngspice's output in $output
+figure() {
+  sed -n "s/^$1 = \([-0-9.e+]*\)\$/\1/p" <<<"$output"
+}
+
+# expect NAME VALUE TOLERANCE
+expect() {
+  local value
+  value=$(figure "$1")
+  if [ -z "$value" ]; then
+    echo "$case: no $1 printed"
+    failed=1
+  elif ! python3 -c "import sys; sys.exit(abs($value - $2) > $3)"; then
+    echo "$case: $1 = $value, expected $2 +/- $3"
+    failed=1
+  fi
+}
+
+run() {
+  case=$1
+  output=$(cd "$cases" && ngspice -b "$case.sp" 2>&1)
+}
+
+run known
+expect line_up_mv 70 1
+expect line_down_mv 50 1
+expect line_recovery_up_us 3.6 0.1
+expect line_recovery_down_us 8.2 0.1
+expect line_recovery_us 8.2 0.1
+
+run swapped
+expect line_up_mv 30 1
+expect line_down_mv 80 1
+expect line_recovery_up_us 6.8 0.1
+expect line_recovery_down_us 3.3 0.1
+expect line_recovery_us 6.8 0.1
+
+# a run that stops early prints an error and no figure
+run short
+if grep -Eq '^line_[a-z_]+ = ' <<<"$output"; then
+  echo "short: a figure was printed for a run that stopped at 50 us"
+  failed=1
+fi
+grep -q '^Error: the run stopped' <<<"$output" || { echo "short: no error line"; failed=1; }
+
+exit "$failed"
