@@ -12,6 +12,9 @@ xdut vin vref vout 0 pg dawn_rail
 iset bench nload {iload/50}
 .include load.inc
 
+.param vin_op={vdd}
+.include op_guess.inc
+
 .control
 op
 let vout_v = v(vout)

@@ -19,6 +19,9 @@ xdut vin vref vout 0 pg dawn_rail
 iset bench nload {iload/50}
 .include load.inc
 
+.param vin_op=3.3
+.include op_guess.inc
+
 .control
 save vout pg xdut.fb xdut.xloop.xcore.vref
 tran 10n 160u 0 20n

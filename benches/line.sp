@@ -13,6 +13,9 @@ xdut vin vref vout 0 pg dawn_rail
 iset bench nload {iload/50}
 .include load.inc
 
+.param vin_op=2.5
+.include op_guess.inc
+
 .control
 save vout
 tran 10n 100u 0 20n

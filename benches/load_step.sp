@@ -12,6 +12,9 @@ xdut vin vref vout 0 pg dawn_rail
 iset bench nload pwl(0 {ilow/50} 20u {ilow/50} 21u {ihigh/50} 60u {ihigh/50} 61u {ilow/50})
 .include load.inc
 
+.param vin_op={vdd}
+.include op_guess.inc
+
 .control
 save vout pg
 tran 10n 100u 0 20n

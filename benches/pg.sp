@@ -11,8 +11,10 @@ vfb fb 0 1.2
 vgate gate 0 {vdd - 1.3}
 vout vout 0 1.8
 
-* pg_tap from the divider on a VOUT ramp, 1.5 to 1.75 V and back at 1 mV/us, or held at 1.5 V
-vramp veq 0 pwl(0 1.5 20u 1.5 270u 1.75 520u 1.5)
+* pg_tap from the divider on a VOUT ramp, 1.5 to 1.75 V and back at 2.5 mV/us, or held at 1.5 V
+* PG's delay, with the 1 us of its pull-up, reads about 5 mV of VOUT (0.3%) late on the rise at this
+* rate, and about 2 mV on the fall.
+vramp veq 0 pwl(0 1.5 20u 1.5 120u 1.75 220u 1.5)
 xdiv veq fb_div pg_tap 0 ldo_divider
 xtap 0 sub! ptap1 r=262.8 w=0.78e-6 l=0.78e-6
 xcore vin 0 vref_in fb pg_tap gate vout pg ldo_core
@@ -30,7 +32,7 @@ if sink gt 0.5
   meas tran pg_low find v(pg) at=30u
   echo "pg_low_v = $&pg_low"
 else
-  tran 50n 520u 0 200n
+  tran 50n 220u 0 200n
 * A PG that is already high where the ramp starts rises below the ramp, so its rising threshold is
 * at most the ramp's starting level, and that bound is what is printed.
   meas tran pg_start find v(pg) at=20u

@@ -12,6 +12,9 @@ xdut vin vref vout 0 pg dawn_rail
 iset bench nload 0
 .include load.inc
 
+.param vin_op=2.5
+.include op_guess.inc
+
 .control
 save vout
 dc vin 2.5 3.6 10m iset 0 100u 100u

@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -251,6 +252,20 @@ def run_model(simulator, binary, params, stimulus, out, sample, precharge=False)
     return read_model_csv(out)
 
 
+def run_simulator(simulator, work, params, stimuli):
+    """Build the model in one simulator and run every stimulus on it, side by side."""
+    binary = build_model(simulator, work)
+    paths = {}
+    for name, stimulus in stimuli.items():
+        paths[name] = work / f"{name}.stim"
+        paths[name].write_text(stimulus_text(stimulus, f"{name} at {os.environ.get('SIGNOFF_CORNER', 'no corner')}"))
+    with ThreadPoolExecutor(max_workers=len(stimuli)) as pool:
+        jobs = {name: pool.submit(run_model, simulator, binary, params, paths[name], work / f"{name}.csv",
+                                  100e-9 if name in ("sweep", "dropout") else 10e-9, name == "vin_ramp")
+                for name in stimuli}
+        return {name: job.result() for name, job in jobs.items()}
+
+
 # transistors
 
 def regulator_netlist():
@@ -276,7 +291,13 @@ def bench_load():
     return text.replace("xmload2 vout ", "xmload2 vload ") + "vsense vout vload 0\n"
 
 
-def transistor_deck(title, sources, control):
+def op_guess(vin_op):
+    """benches/op_guess.inc for a run whose operating point is at VIN vin_op."""
+    return f".param vin_op={vin_op:g}\n" + (ROOT / "benches" / "op_guess.inc").read_text()
+
+
+def transistor_deck(title, sources, control, vin_op=None):
+    guess = op_guess(vin_op) if vin_op is not None else ""
     body = f""".global sub!
 {regulator_netlist()}
 
@@ -285,7 +306,8 @@ vref vref_src 0 {VREF}
 rref vref_src vref 10k
 xdut vin vref vout 0 pg dawn_rail
 {bench_pg()}
-{bench_load()}"""
+{bench_load()}
+{guess}"""
     return model_params.deck_text(f"transistors, {title}", body, control)
 
 
@@ -296,7 +318,7 @@ def transistor_sweep(folder):
         f"vin vin 0 {SWEEP_VIN[0]}\niset bench nload 0",
         f"""save vin vout vsense#branch
 dc vin {SWEEP_VIN[0]} {SWEEP_VIN[-1]} 0.1 iset {SWEEP_LOAD[0] / 50:g} {SWEEP_LOAD[-1] / 50:g} {step:g}
-wrdata sweep.txt v(vin) v(vout) vsense#branch""")
+wrdata sweep.txt v(vin) v(vout) vsense#branch""", SWEEP_VIN[0])
     model_params.run_deck(folder, "sweep", deck)
     data = model_params.read_wrdata(folder / "sweep.txt")
     vin, vout, iload = data["v(vin)"], data["v(vout)"], data["vsense#branch"]
@@ -306,10 +328,10 @@ wrdata sweep.txt v(vin) v(vout) vsense#branch""")
     return list(zip(vin, iload)), vout
 
 
-def transistor_transient(folder, name, sources, stop, step):
+def transistor_transient(folder, name, sources, stop, step, vin_op=None):
     deck = transistor_deck(name, sources, f"""save vin vout vsense#branch
 tran {step:g} {stop:g} 0 {2 * step:g}
-wrdata {name}.txt v(vin) v(vout) vsense#branch""")
+wrdata {name}.txt v(vin) v(vout) vsense#branch""", vin_op)
     model_params.run_deck(folder, name, deck)
     data = model_params.read_wrdata(folder / f"{name}.txt")
     return data["time"], data["v(vin)"], data["v(vout)"], data["vsense#branch"]
@@ -319,11 +341,27 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     params = folder / "params.txt"
-    model_params.main([str(params)])
+    spice = folder / "transistors"
+    model_params.write_spiceinit(spice)
+
+    # The block runs and the three transistor runs are independent ngspice jobs, so they run side by side.
+    low, high = STEP_LOW / 50, STEP_HIGH / 50
+    edges = [STEP_START, STEP_START + 1e-6, STEP_START + 40e-6, STEP_START + 41e-6]
+    step_sources = (f"vin vin 0 {vdd}\n"
+                    f"iset bench nload pwl(0 {low:g} {edges[0]:g} {low:g} {edges[1]:g} {high:g} "
+                    f"{edges[2]:g} {high:g} {edges[3]:g} {low:g})")
+    ramp_sources = f"vin vin 0 pwl(0 0 {RAMP_TIME:g} {RAMP_VIN})\niset bench nload {RAMP_LOAD / 50:g}"
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        derived = pool.submit(model_params.main, [str(params)])
+        sweep = pool.submit(transistor_sweep, spice)
+        step_run = pool.submit(transistor_transient, spice, "load_step", step_sources, RECORD_END, 10e-9, vdd)
+        ramp_run = pool.submit(transistor_transient, spice, "vin_ramp", ramp_sources, RECORD_END, 10e-9)
+        derived.result()
+        points, vout_transistors = sweep.result()
+        step_time, step_vin, step_vout, step_iload = step_run.result()
+        ramp_time, ramp_vin, ramp_vout, ramp_iload = ramp_run.result()
 
     # transistors
-    spice = folder / "transistors"
-    points, vout_transistors = transistor_sweep(spice)
     keep = regulating(points, vout_transistors)
     if not any(keep):
         raise RuntimeError("every sweep point is in dropout on the transistors")
@@ -331,14 +369,6 @@ def main():
     if len(kept) < len(points):
         print(f"{len(points) - len(kept)} of {len(points)} sweep points are in dropout on the transistors "
               "and are left out", file=sys.stderr)
-    low, high = STEP_LOW / 50, STEP_HIGH / 50
-    edges = [STEP_START, STEP_START + 1e-6, STEP_START + 40e-6, STEP_START + 41e-6]
-    step_sources = (f"vin vin 0 {vdd}\n"
-                    f"iset bench nload pwl(0 {low:g} {edges[0]:g} {low:g} {edges[1]:g} {high:g} "
-                    f"{edges[2]:g} {high:g} {edges[3]:g} {low:g})")
-    step_time, step_vin, step_vout, step_iload = transistor_transient(spice, "load_step", step_sources, RECORD_END, 10e-9)
-    ramp_sources = f"vin vin 0 pwl(0 0 {RAMP_TIME:g} {RAMP_VIN})\niset bench nload {RAMP_LOAD / 50:g}"
-    ramp_time, ramp_vin, ramp_vout, ramp_iload = transistor_transient(spice, "vin_ramp", ramp_sources, RECORD_END, 10e-9)
     undershoot_transistors = undershoot(step_time, step_vout, STEP_START, STEP_START + 40e-6)
     settle_transistors = settle_time(ramp_time, ramp_vout)
 
@@ -350,17 +380,13 @@ def main():
         "load_step": replay_stimulus(step_time, step_vin, step_iload, FIRST_HOLD - STEP_START),
         "vin_ramp": replay_stimulus(ramp_time, ramp_vin, ramp_iload),
     }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {simulator: pool.submit(run_simulator, simulator, folder / simulator, params, stimuli)
+                for simulator in ["icarus", "verilator"]}
+        runs_of = {simulator: job.result() for simulator, job in jobs.items()}
+
     results = {}
-    for simulator in ["icarus", "verilator"]:
-        work = folder / simulator
-        binary = build_model(simulator, work)
-        runs = {}
-        for name, stimulus in stimuli.items():
-            path = work / f"{name}.stim"
-            path.write_text(stimulus_text(stimulus, f"{name} at {os.environ.get('SIGNOFF_CORNER', 'no corner')}"))
-            sample = 100e-9 if name in ("sweep", "dropout") else 10e-9
-            runs[name] = run_model(simulator, binary, params, path, work / f"{name}.csv", sample,
-                                   precharge=name == "vin_ramp")
+    for simulator, runs in runs_of.items():
         sweep = settled_values(runs["sweep"], hold_ends)
         error, worst = largest_difference([sweep[k] for k in kept], [vout_transistors[k] for k in kept])
         worst = kept[worst]
