@@ -69,12 +69,15 @@ build/model/verilator/Vtb_dawn_rail: $(MODEL_SOURCES)
 	verilator --binary --timing -j $(JOBS) --top-module tb_dawn_rail -Mdir $(@D) $(MODEL_SOURCES)
 
 check: netlist layout
-	bash tests/run_tests.sh
+	@start=$$(date +%s); bash tests/run_tests.sh; status=$$?; \
+	echo "tests took $$(( $$(date +%s) - start )) s"; exit $$status
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run -j $(JOBS) $$config || status=$$?; \
+		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "cat signoff/pending"; \
 	cat signoff/pending || status=1; \

@@ -8,7 +8,7 @@
 
 * The dip starts at 20 us and VIN turns back up at 45 us, at every corner.
 .param tback={45u + tret}
-.csparam tback={tback}
+.csparam tret={tret}
 vin vin 0 pwl(0 3.3 20u 3.3 25u {vdip} 45u {vdip} {tback} 3.3)
 vref vref_src 0 1.2
 rref vref_src vref 10k
@@ -25,6 +25,7 @@ iset bench nload {iload/50}
 .control
 save vout pg xdut.fb xdut.xloop.xcore.vref
 tran 10n 160u 0 20n
+let tback = 45u + tret
 
 * overshoot above the settled VOUT, which is taken just before the dip
 meas tran vout_settled find v(vout) at=20u
