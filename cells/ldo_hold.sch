@@ -290,3 +290,4 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1300 40 0 0 {name=l57 sig_type=std_logic lab=release}
 C {devices/lab_pin.sym} 1300 140 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {devices/opin.sym} -140 -240 0 0 {name=p10 lab=absent sim_pinnumber=10}

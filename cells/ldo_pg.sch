@@ -342,3 +342,26 @@ C {devices/lab_pin.sym} 1380 -50 0 0 {name=l78 sig_type=std_logic lab=limit}
 C {devices/lab_pin.sym} 1380 50 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l80 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l81 sig_type=std_logic lab=vss}
+T {VREF lost} 2040 -110 0 0 0.25 0.25 {}
+T {PG low within 0.25 us of
+the VREF-present trip, about
+6 us ahead of hold (tt)} 2040 90 0 0 0.25 0.25 {}
+N 2100 -30 2100 -50 {}
+N 2100 30 2100 50 {}
+N 2060 0 2040 0 {}
+N 2100 0 2140 0 {}
+N 40 -480 100 -480 {}
+C {devices/ipin.sym} 40 -480 0 0 {name=p8 lab=absent sim_pinnumber=8}
+C {devices/lab_pin.sym} 100 -480 0 1 {name=l82 sig_type=std_logic lab=absent}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 0 0 0 {name=MLOST
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 -50 0 0 {name=l83 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2100 50 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2040 0 0 0 {name=l85 sig_type=std_logic lab=absent}
+C {devices/lab_pin.sym} 2140 0 0 1 {name=l86 sig_type=std_logic lab=vss}

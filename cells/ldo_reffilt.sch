@@ -7,10 +7,10 @@ E {}
 T {series switch} 160 -620 0 0 0.25 0.25 {}
 T {2.1 kOhm at ss, -40 C
 own NWell on vref_in} 120 -420 0 0 0.25 0.25 {}
-T {about 250 kOhm in eight
-straight segments} 320 -620 0 0 0.25 0.25 {}
-T {about 20 pF, tau near 5 us,
-4 x 4 units at the generator's 30 um limit} 940 -420 0 0 0.25 0.25 {}
+T {about 500 kOhm in sixteen
+straight segments, two rows} 320 -620 0 0 0.25 0.25 {}
+T {about 10 pF, tau near 5 us,
+3 x 3 units} 940 -420 0 0 0.25 0.25 {}
 T {shunt switch} 1160 -620 0 0 0.25 0.25 {}
 T {empties C_f within 0.5 us
 L of 0.6 um for low leakage} 1160 -420 0 0 0.25 0.25 {}
@@ -87,10 +87,10 @@ N 940 -80 960 -80 {}
 C {devices/iopin.sym} -200 -520 0 1 {name=p1 lab=vin sim_pinnumber=1}
 C {devices/iopin.sym} -200 -480 0 1 {name=p2 lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} -200 -440 0 0 {name=p3 lab=nbias sim_pinnumber=3}
-C {devices/ipin.sym} -200 -400 0 0 {name=p4 lab=vref_in sim_pinnumber=4}
-C {devices/opin.sym} -120 -360 0 0 {name=p5 lab=vref sim_pinnumber=5}
-C {devices/ipin.sym} -200 -320 0 0 {name=p6 lab=fb sim_pinnumber=6}
-C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=hold sim_pinnumber=7}
+C {devices/ipin.sym} -200 -400 0 0 {name=p4 lab=vref_in sim_pinnumber=5}
+C {devices/opin.sym} -120 -360 0 0 {name=p5 lab=vref sim_pinnumber=6}
+C {devices/ipin.sym} -200 -320 0 0 {name=p6 lab=fb sim_pinnumber=7}
+C {devices/ipin.sym} -200 -280 0 0 {name=p7 lab=hold sim_pinnumber=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=MSERIES
 l=0.5u
 w=10u
@@ -190,13 +190,13 @@ b=0
 m=1
 }
 C {devices/lab_pin.sym} 900 -550 0 0 {name=l19 sig_type=std_logic lab=rf7}
-C {devices/lab_pin.sym} 900 -450 0 0 {name=l20 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 900 -450 0 0 {name=l20 sig_type=std_logic lab=rf8}
 C {sg13g2_pr/sub.sym} 300 -420 0 0 {name=l0 lab=sub!}
 C {sg13g2_pr/cap_cmim.sym} 1020 -500 0 0 {name=CF
 model=cap_cmim
-w=28.75u
-l=28.75u
-m=16
+w=27.1u
+l=27.1u
+m=9
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -550 0 0 {name=l21 sig_type=std_logic lab=vref}
@@ -293,7 +293,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 400 10 0 0 {name=l59 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 400 10 0 0 {name=l59 sig_type=std_logic lab=tail_low}
 C {devices/lab_pin.sym} 400 110 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 60 0 0 {name=l61 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l62 sig_type=std_logic lab=vss}
@@ -321,3 +321,166 @@ C {devices/lab_pin.sym} 940 -130 0 0 {name=l67 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 940 -30 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 -80 0 0 {name=l69 sig_type=std_logic lab=pull}
 C {devices/lab_pin.sym} 960 -80 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {second row of R_f} 320 -860 0 0 0.25 0.25 {}
+T {gate floor detector} 1060 -340 0 0 0.25 0.25 {}
+T {0.25 uA, as MSX in hold} 1060 -190 0 0 0.25 0.25 {}
+T {trips at 0.75, 0.69 and 0.63 V (slow, tt, fast),
+above the floor of 0.54 V at fast and below the
+lowest gate in regulation, 0.85 V at slow with
+VIN 2.0 V and 5 mA. Kept small, since it loads
+the pass gate.} 1060 0 0 0 0.25 0.25 {}
+T {tracker off unless the gate is at its floor} 100 160 0 0 0.25 0.25 {}
+N 340 -790 340 -810 {}
+N 340 -730 340 -710 {}
+N 420 -790 420 -810 {}
+N 420 -730 420 -710 {}
+N 500 -790 500 -810 {}
+N 500 -730 500 -710 {}
+N 580 -790 580 -810 {}
+N 580 -730 580 -710 {}
+N 660 -790 660 -810 {}
+N 660 -730 660 -710 {}
+N 740 -790 740 -810 {}
+N 740 -730 740 -710 {}
+N 820 -790 820 -810 {}
+N 820 -730 820 -710 {}
+N 900 -790 900 -810 {}
+N 900 -730 900 -710 {}
+N 1120 -290 1120 -310 {}
+N 1120 -230 1120 -210 {}
+N 1080 -260 1060 -260 {}
+N 1120 -260 1140 -260 {}
+N 1120 -110 1120 -130 {}
+N 1120 -50 1120 -30 {}
+N 1080 -80 1060 -80 {}
+N 1120 -80 1140 -80 {}
+N 260 30 260 10 {}
+N 260 90 260 110 {}
+N 220 60 200 60 {}
+N 260 60 280 60 {}
+C {devices/ipin.sym} -200 -240 0 0 {name=p8 lab=gate sim_pinnumber=9}
+C {devices/ipin.sym} -200 -200 0 0 {name=p9 lab=pbias sim_pinnumber=4}
+C {sg13g2_pr/rppd.sym} 340 -760 0 0 {name=RF9
+w=0.5u
+l=60u
+model=rppd
+body=sub!
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 340 -810 0 0 {name=l71 sig_type=std_logic lab=rf8}
+C {devices/lab_pin.sym} 340 -710 0 0 {name=l72 sig_type=std_logic lab=rf9}
+C {sg13g2_pr/rppd.sym} 420 -760 0 0 {name=RF10
+w=0.5u
+l=60u
+model=rppd
+body=sub!
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 420 -810 0 0 {name=l73 sig_type=std_logic lab=rf9}
+C {devices/lab_pin.sym} 420 -710 0 0 {name=l74 sig_type=std_logic lab=rf10}
+C {sg13g2_pr/rppd.sym} 500 -760 0 0 {name=RF11
+w=0.5u
+l=60u
+model=rppd
+body=sub!
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 500 -810 0 0 {name=l75 sig_type=std_logic lab=rf10}
+C {devices/lab_pin.sym} 500 -710 0 0 {name=l76 sig_type=std_logic lab=rf11}
+C {sg13g2_pr/rppd.sym} 580 -760 0 0 {name=RF12
+w=0.5u
+l=60u
+model=rppd
+body=sub!
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 580 -810 0 0 {name=l77 sig_type=std_logic lab=rf11}
+C {devices/lab_pin.sym} 580 -710 0 0 {name=l78 sig_type=std_logic lab=rf12}
+C {sg13g2_pr/rppd.sym} 660 -760 0 0 {name=RF13
+w=0.5u
+l=60u
+model=rppd
+body=sub!
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 660 -810 0 0 {name=l79 sig_type=std_logic lab=rf12}
+C {devices/lab_pin.sym} 660 -710 0 0 {name=l80 sig_type=std_logic lab=rf13}
+C {sg13g2_pr/rppd.sym} 740 -760 0 0 {name=RF14
+w=0.5u
+l=60u
+model=rppd
+body=sub!
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 740 -810 0 0 {name=l81 sig_type=std_logic lab=rf13}
+C {devices/lab_pin.sym} 740 -710 0 0 {name=l82 sig_type=std_logic lab=rf14}
+C {sg13g2_pr/rppd.sym} 820 -760 0 0 {name=RF15
+w=0.5u
+l=60u
+model=rppd
+body=sub!
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 820 -810 0 0 {name=l83 sig_type=std_logic lab=rf14}
+C {devices/lab_pin.sym} 820 -710 0 0 {name=l84 sig_type=std_logic lab=rf15}
+C {sg13g2_pr/rppd.sym} 900 -760 0 0 {name=RF16
+w=0.5u
+l=60u
+model=rppd
+body=sub!
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 900 -810 0 0 {name=l85 sig_type=std_logic lab=rf15}
+C {devices/lab_pin.sym} 900 -710 0 0 {name=l86 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -260 0 0 {name=MLEVEL
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -310 0 0 {name=l91 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 1120 -210 0 0 {name=l92 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 1060 -260 0 0 {name=l93 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1140 -260 0 1 {name=l94 sig_type=std_logic lab=vin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -80 0 0 {name=MFLOOR
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -130 0 0 {name=l87 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 1120 -30 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 -80 0 0 {name=l89 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1140 -80 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 60 0 0 {name=MENABLE
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 10 0 0 {name=l95 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 260 110 0 0 {name=l96 sig_type=std_logic lab=tail_low}
+C {devices/lab_pin.sym} 200 60 0 0 {name=l97 sig_type=std_logic lab=floor}
+C {devices/lab_pin.sym} 280 60 0 1 {name=l98 sig_type=std_logic lab=vss}
