@@ -70,10 +70,10 @@ test_model() {
   bash "$root/tests/test_model.sh"
 }
 
-# line bench measures
-test_line_measure() {
+# bench measures of the line steps and of a lost VREF
+test_bench_measures() {
   need ngspice python3 || return 1
-  bash "$root/tests/test_line_measure.sh"
+  bash "$root/tests/test_bench_measures.sh"
 }
 
 # datasheet tables

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# line bench measures on known waveforms
+# bench measures on known waveforms
 set -uo pipefail
 
-cases=$(cd "$(dirname "$0")/cases/line" && pwd)
+cases=$(cd "$(dirname "$0")/cases" && pwd)
 failed=0
 
 # figure NAME from ngspice's output in $output
@@ -23,19 +23,21 @@ expect() {
   fi
 }
 
+# run FOLDER/CASE
 run() {
   case=$1
-  output=$(cd "$cases" && ngspice -b "$case.sp" 2>&1)
+  output=$(cd "$cases/$(dirname "$case")" && ngspice -b "$(basename "$case").sp" 2>&1)
 }
 
-run known
+# line steps
+run line/known
 expect line_up_mv 70 1
 expect line_down_mv 50 1
 expect line_recovery_up_us 3.6 0.1
 expect line_recovery_down_us 8.2 0.1
 expect line_recovery_us 8.2 0.1
 
-run swapped
+run line/swapped
 expect line_up_mv 30 1
 expect line_down_mv 80 1
 expect line_recovery_up_us 6.8 0.1
@@ -43,11 +45,30 @@ expect line_recovery_down_us 3.3 0.1
 expect line_recovery_us 6.8 0.1
 
 # a run that stops early prints an error and no figure
-run short
+run line/short
 if grep -Eq '^line_[a-z_]+ = ' <<<"$output"; then
   echo "short: a figure was printed for a run that stopped at 50 us"
   failed=1
 fi
 grep -q '^Error: the run stopped' <<<"$output" || { echo "short: no error line"; failed=1; }
+
+# VREF lost and back
+run vref_loss/known
+expect pg_vref_loss_us 0.264 0.02
+expect vref_loss_vout_rise_mv 3 0.1
+expect vref_return_overshoot_pct 3 0.05
+
+run vref_loss/late
+expect pg_vref_loss_us 2.064 0.02
+expect vref_loss_vout_rise_mv 0 0.1
+expect vref_return_overshoot_pct 0 0.05
+
+# a PG that never falls prints an error and no delay
+run vref_loss/stuck
+if grep -Eq '^pg_vref_loss_us = ' <<<"$output"; then
+  echo "vref_loss/stuck: a delay was printed for a PG that never fell"
+  failed=1
+fi
+grep -q '^Error: PG never fell' <<<"$output" || { echo "vref_loss/stuck: no error line"; failed=1; }
 
 exit "$failed"
