@@ -19,11 +19,12 @@ FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 # the runs behind each plot: bench, corners, --at sweep, the waveform file that the deck writes, and the sweep in words
 RUNS = {
     "loop": ("plot_loop", ["tt", "slow", "fast"], "iload=0,5e-3", "loop.txt", "0 and 5 mA"),
-    "psrr": ("plot_psrr", ["tt"], "iload=0,5e-3", "psrr.txt", "0 and 5 mA"),
+    "psrr": ("plot_psrr", ["tt", "slow", "fast"], "vdd=2.5", "psrr.txt", "VIN 2.5 V, no load"),
     "startup": ("plot_startup", ["tt", "slow", "fast"], "vdd=3.3", "startup.txt", "5 mA"),
     "dropout": ("plot_dropout", ["slow"], "temp=-40,85", "dropout.txt", "-40 and 85 C"),
     "load_step": ("plot_load_step", ["tt", "slow", "fast"], None, "load_step.txt", "corner VIN"),
     "dip": ("plot_dip", ["tt", "slow", "fast"], "vdd=3.3", "dip.txt", "dip to 1.6 V, no load"),
+    "line": ("plot_line", ["tt", "slow", "fast"], "iload=0", "line.txt", "no load"),
 }
 
 
@@ -214,14 +215,14 @@ def plot_psrr(plt, config, sim_dir, path):
     runs = runs_of(sim_dir, "psrr", ["frequency", "rejection"], "psrr_100k_db")
     figure, (axes,) = new_figure(plt)
     for run in runs:
-        label = f"{run['corner']}, {load_text(run)}, {run['figure']:.1f} dB at 100 kHz"
-        axes.semilogx(run["data"]["frequency"], run["data"]["rejection"], "-" if run["iload"] > 0 else "--", label=label)
-    axes.plot([10, 1e5], [50, 20], "kx", label="limits at DC and 100 kHz")
+        label = f"{run['corner']}, {run['figure']:.1f} dB at 100 kHz"
+        axes.semilogx(run["data"]["frequency"], run["data"]["rejection"], "-", color=COLORS[run["corner"]], label=label)
+    axes.plot([10, 1e5, 1e5], [50, 20, 30], "kx", label="limits at DC and 100 kHz, and the feed-forward's 30 dB")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left")
-    axes.set_title(caption(config, "psrr", "Rejection from VIN to VOUT, VIN 3.3 V"))
+    axes.set_title(caption(config, "psrr", "Rejection from VIN to VOUT"))
     save(plt, figure, path)
 
 
@@ -288,6 +289,22 @@ def plot_dip(plt, config, sim_dir, path):
     pg.set_xlabel("time (us)")
     vout.legend(loc="lower right")
     vout.set_title(caption(config, "dip", "VIN dip from 3.3 to 1.6 V for 20 us and its recovery"))
+    save(plt, figure, path)
+
+
+def plot_line(plt, config, sim_dir, path):
+    runs = runs_of(sim_dir, "line", ["time", "vin", "vout"], "line_step_mv")
+    figure, vout, vin = stacked_axes(plt)
+    for run in runs:
+        time_us = [t * 1e6 for t in run["data"]["time"]]
+        vout.plot(time_us, run["data"]["vout"], color=COLORS[run["corner"]],
+                  label=f"{run['corner']}, largest step {run['figure']:.1f} mV")
+    vin.plot([t * 1e6 for t in runs[0]["data"]["time"]], runs[0]["data"]["vin"], color="black")
+    vout.set_ylabel("VOUT (V)")
+    vin.set_ylabel("VIN (V)")
+    vin.set_xlabel("time (us)")
+    vout.legend(loc="lower right")
+    vout.set_title(caption(config, "line", "Line steps 2.5 to 3.6 V and back with 1 us edges"))
     save(plt, figure, path)
 
 
@@ -360,6 +377,7 @@ PLOTS = [
     ("dropout.png", plot_dropout),
     ("load_step.png", plot_load_step),
     ("dip.png", plot_dip),
+    ("line_step.png", plot_line),
 ]
 
 

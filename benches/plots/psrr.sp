@@ -1,6 +1,6 @@
 * dawn_rail plot_psrr: rejection from VIN to VOUT against frequency, written out for the datasheet
 .include ../../spice/dawn_rail.spice
-.param vdd=3.3 iload=5m
+.param vdd=2.5 iload=0
 
 vin vin 0 dc {vdd} ac 1
 vref vref_src 0 1.2
@@ -11,6 +11,9 @@ xdut vin vref vout 0 pg dawn_rail
 * load
 iset bench nload {iload/50}
 .include ../load.inc
+
+.param vin_op={vdd}
+.include ../op_guess.inc
 
 .control
 save vout
