@@ -174,3 +174,15 @@ The plan keeps every gate-source voltage at or below 3.3 V at VIN 3.6 V in stead
 -----------------------
 
 `make`, the README's first command, stopped in a fresh clone with "layout of ldo_core: there is no file build/gds/ldo_core.gds", because its target built the netlists and the model but not the layout that its benches simulate. With the layout added it stopped once more: at tt alone, line_regulation read 0.156 mV against its 5 mV limit, which signoff took for a figure printed without its unit's prefix. The figure is right, so the regulation bench lists line_mv under as_printed. .ci/run now runs `make` on the clean clone before `make check`.
+
+Line steps with C_ff on the mirror node
+---------------------------------------
+
+The first trials put C_ff on the error amplifier's diode node d1, as the plan had it. The mirror runs in strong inversion for low offset, with about 21 uS in both halves at the slow corner, so with C_ff on d1 its pole sat near 450 kHz. With 6, 9 and 11 Cc units on d1, PSRR at 100 kHz read 29.6, 34.1 and 31.6 dB at the slow corner, the phase margin at the fast corner with no load fell to 54.5, 56.7 and 58.3 degrees, and the crossover fell to 0.71 to 1.1 MHz. With 9 units the line step read +94, +107 and +83 mV on the rise and -188, -437 and -134 mV on the fall (tt, slow, fast, no load), and the load step's undershoot rose to 94 to 102 mV. Matched sinks on d1 and on the gate brought the fall at the slow corner to 100 mV, but the rise stayed at 107 mV, held by the pole on d1. A tail boost on the rise made it worse (109 to 111 mV) and latched at the fast corner with more gain. A capacitor from VIN to the gate, one or two units beside C_ff, changed nothing in the step and cost 2 to 3.6 degrees. An ideal current of 7.4 pF times dVIN/dt injected straight into the gate gave steps of 14 to 43 mV, which showed that the speed of the feed-forward path was the bottleneck. All of these ran on the schematic core at the corner named.
+
+C_ff therefore sits on a small diode branch of its own, one Cc unit whose current is copied nine times into the gate, so that nine units of Cc meet nine copies of one unit of C_ff. A class-A branch alone gave +51 to +55 mV on the rise, but -376 mV on the fall at the slow corner, because the diode cuts off when C_ff has to give its charge back. A current clamp on the diode left -226 to -234 mV. The branch now has a pull side, a PMOS from the branch node under a replica bias, whose current a 1:9 NMOS mirror copies onto the gate, so the branch conducts in both directions. Its width was tried at 1, 2 and 4 um, with the falling step at the slow corner reading 112, 96 and 83 mV, and the design's 4 um over a 2 um replica gives 74 mV. The doublet of this branch stays out of the loop, so the phase margin and the crossover are those of the design without it.
+
+Tracking tripped by a fast fall of VIN
+--------------------------------------
+
+The tracking of the soft start acted whenever FB sat about 54 mV below the filtered reference, so a 1 us fall of VIN pulled C_f down and left VOUT 1.7% low 9 us later (slow corner, line bench, schematic). The first fix was one NMOS with its gate on the pass gate, shunting the tracker's pull node while the gate is above its floor. It removed the trip, but at the fast corner with no load the 1.6 V dip's overshoot rose from 3.67 to 4.83% and the restart level from 68 to 80 mV: once C_f has been pulled down the tracker needs only about 16 nA of shortfall, and the shunt's leakage at the fast floor (about 0.5 V) is of that size. The tracker's tail is now switched by a floor detector instead, a 0.5/2 um NMOS on the gate against 0.25 uA from pbias. At 1/4 um that detector tripped at 0.79 V at the slow corner, only 60 mV below the lowest gate in regulation (0.85 V at the slow corner, VIN 2.0 V, 5 mA), against 0.655 V at the fast corner, so it is 0.5/2 um now, tripping at 0.75, 0.69 and 0.63 V (slow, tt, fast) over floors of 0.41 to 0.54 V. A replica of the pass device referenced to VIN cannot tell a dip from heavy load at low VIN (VSG at the floor in a 1.6 V dip is about 1.25 V, below the 1.35 V of regulation at 2.2 V and 5 mA), and a pair comparing the gate with the reference would need an offset of a threshold, since the gate in regulation can sit below it. With the detector the lowest filtered reference on the line steps is 1.197 V at every corner, against 1.119 V before, and the fall recovers in 1.74 us at the slow corner, against 13.6 us.
