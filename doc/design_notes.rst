@@ -186,3 +186,27 @@ Tracking tripped by a fast fall of VIN
 --------------------------------------
 
 The tracking of the soft start acted whenever FB sat about 54 mV below the filtered reference, so a 1 us fall of VIN pulled C_f down and left VOUT 1.7% low 9 us later (slow corner, line bench, schematic). The first fix was one NMOS with its gate on the pass gate, shunting the tracker's pull node while the gate is above its floor. It removed the trip, but at the fast corner with no load the 1.6 V dip's overshoot rose from 3.67 to 4.83% and the restart level from 68 to 80 mV: once C_f has been pulled down the tracker needs only about 16 nA of shortfall, and the shunt's leakage at the fast floor (about 0.5 V) is of that size. The tracker's tail is now switched by a floor detector instead, a 0.5/2 um NMOS on the gate against 0.25 uA from pbias. At 1/4 um that detector tripped at 0.79 V at the slow corner, only 60 mV below the lowest gate in regulation (0.85 V at the slow corner, VIN 2.0 V, 5 mA), against 0.655 V at the fast corner, so it is 0.5/2 um now, tripping at 0.75, 0.69 and 0.63 V (slow, tt, fast) over floors of 0.41 to 0.54 V. A replica of the pass device referenced to VIN cannot tell a dip from heavy load at low VIN (VSG at the floor in a 1.6 V dip is about 1.25 V, below the 1.35 V of regulation at 2.2 V and 5 mA), and a pair comparing the gate with the reference would need an offset of a threshold, since the gate in regulation can sit below it. With the detector the lowest filtered reference on the line steps is 1.197 V at every corner, against 1.119 V before, and the fall recovers in 1.74 us at the slow corner, against 13.6 us.
+
+Overshoot after a fast return from a dip
+----------------------------------------
+
+dip_fast_return asks for at most 5% overshoot when VIN comes back from a dip to 1.2, 1.6 or 1.8 V in 1 us. With the feed-forward and slew enhancement the design reads, on the schematic core (dip bench with tret = 1 us, each corner):
+
+======================  =======  =======  =======
+dip, load               tt       slow     fast
+======================  =======  =======  =======
+1.2 V, no load          0.04%    0.09%    3.95%
+1.6 V, no load          18.7%    19.7%    18.5%
+1.8 V, no load          22.5%    22.9%    22.4%
+1.2 V, 5 mA             0%       0%       0%
+1.6 V, 5 mA             1.3%     1.7%     1.2%
+1.8 V, 5 mA             13.1%    14.3%    12.2%
+======================  =======  =======  =======
+
+The design before the feed-forward read 24 to 61% at the slow corner. In the hardest case (1.8 V, no load, tt) the loop still regulates during the dip, with about 6 mV across the pass device and the gate at 0.665 V (VSG 1.13 V). When VIN returns at 1.5 V/us, VOUT follows it for the first 50 to 60 ns, the gate reaches its running VSG of about 0.6 V only about 300 ns in, and VOUT peaks at 2.21 V. The slew enhancement's high side senses the mirror through a 1/32 copy with L = 8 um, which charges its node with about 0.1 uA, so it acts only 100 to 150 ns after FB passes the reference. Ideal sources at tt showed the size of the need: 60 to 80 uA into the gate within a few ns of FB passing the reference would meet the row, while 120 uA lifts the gate past VIN and VOUT then falls to 1.56 V. A gate floor held at VIN - 1.1 V changes little, because the no-load 1.8 V dip is not in dropout, and at VIN - 0.9 V the pass device can no longer carry 5 mA. Three attempts were recorded, each run as a copy of the dip bench's own decks with the amplifier's lines changed:
+
+1. A boost driven by how fast VIN rises. A capacitor from VIN into the high side's node (0.2 and 0.5 pF) made the overshoot worse (19.1 / 24.0 / 13.2% at tt for 1.6 V and 1.8 V without load and 1.8 V at 5 mA), because a larger tail pulls the gate further down while FB is still below the reference. An ideal 20 or 40 uA pull-up on the gate while VIN rises faster than 1.2 V/us gave 5.3 / 11.4 / 1.9% and 0.03 / 7.0 / 0%, but VOUT then fell to 1.0 to 1.2 V after the edge at no load and to 0 V at 5 mA.
+2. A direct gate boost from a faster high-side sense (0.5/2 um against a 16/2 um reference, the tail boost cut to one finger, and a 40/1 um PMOS pull-up on the gate through a diode mirror). It read 4.8 / 9.5 / 6.4% at tt, 3.1 / 7.9 / 4.3% at slow and 6.1 / 10.0 / 6.6% at fast, but once the boost fired the gate overshot, VOUT fell to 1.53 V (tt) and 1.47 V (slow) after its peak, and the tracking tripped. Twice the boost left the peak unchanged (9.45% at tt) and took VOUT to 1.0 V at 5 mA, so the peak is set by the sense's delay, not by the boost's strength.
+3. The same boost with a 160/0.4 um PMOS diode in series, which stops the pull-up near the no-load VSG. It read 7.1 / 11.6 / 6.5% at tt, 6.0 / 10.3 / 4.4% at slow and 8.1 / 11.8 / 6.7% at fast, with VOUT no lower than 1.736 V after the peak and the reference left at 1.200 V. It is not in the design, because at the slow corner the faster sense (L = 2 um) no longer tracks its nbias reference at -40 C, leaves the boost partly on in regulation, and would move the offset and the ground current.
+
+dip_fast_return stays in signoff/pending with the design's figures. A fix needs a detector that fires within about 20 ns of FB passing the reference, input-referred rather than sensing the mirror's current, together with a pull-up that stops at the no-load VSG as in the third attempt.
