@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second review of the plan added one more case, a review of the layout and model plan added R10 to R15, and a review of the plan for hold, the soft start and power-good added R16 to R20. The table keeps every case that held, the fix that the design took, and the bench or row that now watches it.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan. Each finding came with a failing case worked by hand from the kit's model cards. A second review of the plan added one more case, a review of the layout and model plan added R10 to R15, a review of the plan for hold, the soft start and power-good added R16 to R20, and a review of the line-transient plan added R21 to R25. The table keeps every case that held, the fix that the design took, and the bench or row that now watches it.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,28 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
      - high
      - The planted slip is track_cut, the tracker's output mirror cut off from its pull-down, in the schematic and the layout script alike. It fails dip_overshoot on the shallow dips, where hold stays low and only the tracking acts. pg_cross crosses the PG comparator's inputs the same way.
      - Faults track_cut (dip_overshoot) and pg_cross (pg_rise), each checked once by hand in a patched copy.
+   * - R21
+     - VIN 3.6 to 2.5 V in 1 us, slow corner, no load. Cc needs about 8 uA out of the gate, but a C_ff on the mirror node can only lower the mirror's 4 to 5 uA, so the mirror cuts off, d1 is left high, and for about 0.5 us nothing pulls the gate up while the reference side still pulls it down. The falling step stays near -500 mV.
+     - high
+     - C_ff sits on a diode branch of its own with a pull side, so the branch conducts in both directions, and its current is copied nine times into the gate. The slew enhancement adds matched sinks on d1 and on the gate while the mirror runs below a third of its current, and a tail boost above 1.3 times, with pA at balance. The falling step reads 66 to 74 mV on the schematic core.
+     - Rows line_step_down and line_step_recovery at every corner, 0 and 5 mA.
+   * - R22
+     - Every corner. The mirror carries the pair's current and its gm/Id stays below about 30 /V, so a C_ff equal to Cc on d1 puts a doublet at most about twice the crossover, and the crossover falls to 0.75 to 1.08 MHz, which slows the load step.
+     - medium
+     - The separate branch keeps the doublet out of the loop: one Cc unit copied nine times, with its diode in weak inversion. The crossover stays at 1.1 to 1.9 MHz and the phase margin at 66 degrees or more on the schematic core, against the 55 degrees budgeted.
+     - Rows phase_margin, load_undershoot and pg_load_step at every corner, and the crossings table.
+   * - R23
+     - A 1.8 V dip with a 1 us return, tt, no load. A design that meets it also meets the deeper dips with the reference left at 1.2 V, so dip_overshoot cannot catch track_cut once returns are fast.
+     - medium
+     - track_cut is judged by track_level, a short row on the restart level of one 1.6 V dip, which sees C_f left charged directly. The feed-forward has its own planted slip, ff_plate (C_ff's lower plate on vin, in the schematic and the layout script), judged by psrr_feedforward.
+     - Faults track_cut (track_level) and ff_plate (psrr_feedforward).
+   * - R24
+     - Load step and line step, every corner. With C_ff on the mirror node the model's first stage would drive the gate directly while the transistors' crossover halves, so the model's undershoot would read about half the transistors'.
+     - medium
+     - The feed-forward is not on the mirror node, so the crossover is unchanged and the model keeps its first stage. Its rows were rerun on the new amplifier, and the model's undershoot reads 0.91 to 0.94 of the transistors' and its settling 0.84 to 0.86 (schematic core). The model does not carry the feed-forward branch or the slew enhancement yet, so it does not follow a fast line step.
+     - Rows model_undershoot_ratio and model_settle_ratio at every corner.
+   * - R25
+     - Area. A core of 0.08 mm² and a 0.067 mm² output capacitor leave almost nothing of a 0.15 mm² macro for the pass device, the divider, the enable cell and the wiring.
+     - medium
+     - C_ff is one Cc unit instead of nine. C_f is halved to nine 27.1 um units with R_f doubled to sixteen segments, which keeps the filter's time constant and halves the current drawn from vref_in, and the resistor and MOS rows move down into the room that C_f freed. The core is held at 0.072 mm².
+     - The area table, from the drawn GDS.
