@@ -257,20 +257,32 @@ def plot_dropout(plt, config, sim_dir, path):
     save(plt, figure, path)
 
 
-def plot_load_step(plt, config, sim_dir, path):
-    runs = runs_of(sim_dir, "load_step", ["time", "vout", "load_ma"], "undershoot_mv")
-    figure, vout, load = stacked_axes(plt)
+def plot_step(plt, config, sim_dir, path, name, stimulus, figure_name, label, titles):
+    """VOUT of each corner over a short lower axes with the stimulus of the first run."""
+    runs = runs_of(sim_dir, name, ["time", "vout", stimulus], figure_name)
+    figure, vout, lower = stacked_axes(plt)
     for run in runs:
         time_us = [t * 1e6 for t in run["data"]["time"]]
-        vout.plot(time_us, run["data"]["vout"], color=COLORS[run["corner"]],
-                  label=f"{run['corner']}, VIN {run['vdd']:g} V, undershoot {run['figure']:.1f} mV")
-    load.plot([t * 1e6 for t in runs[0]["data"]["time"]], runs[0]["data"]["load_ma"], color="black")
+        vout.plot(time_us, run["data"]["vout"], color=COLORS[run["corner"]], label=label(run))
+    lower.plot([t * 1e6 for t in runs[0]["data"]["time"]], runs[0]["data"][stimulus], color="black")
     vout.set_ylabel("VOUT (V)")
-    load.set_ylabel("load set (mA)")
-    load.set_xlabel("time (us)")
+    lower.set_ylabel(titles[0])
+    lower.set_xlabel("time (us)")
     vout.legend(loc="lower right")
-    vout.set_title(caption(config, "load_step", "Load step 0.1 to 5 mA with 1 us edges"))
+    vout.set_title(caption(config, name, titles[1]))
     save(plt, figure, path)
+
+
+def plot_load_step(plt, config, sim_dir, path):
+    plot_step(plt, config, sim_dir, path, "load_step", "load_ma", "undershoot_mv",
+              lambda run: f"{run['corner']}, VIN {run['vdd']:g} V, undershoot {run['figure']:.1f} mV",
+              ("load set (mA)", "Load step 0.1 to 5 mA with 1 us edges"))
+
+
+def plot_line(plt, config, sim_dir, path):
+    plot_step(plt, config, sim_dir, path, "line", "vin", "line_step_mv",
+              lambda run: f"{run['corner']}, largest step {run['figure']:.1f} mV",
+              ("VIN (V)", "Line steps 2.5 to 3.6 V and back with 1 us edges"))
 
 
 def plot_dip(plt, config, sim_dir, path):
@@ -289,22 +301,6 @@ def plot_dip(plt, config, sim_dir, path):
     pg.set_xlabel("time (us)")
     vout.legend(loc="lower right")
     vout.set_title(caption(config, "dip", "VIN dip from 3.3 to 1.6 V for 20 us and its recovery"))
-    save(plt, figure, path)
-
-
-def plot_line(plt, config, sim_dir, path):
-    runs = runs_of(sim_dir, "line", ["time", "vin", "vout"], "line_step_mv")
-    figure, vout, vin = stacked_axes(plt)
-    for run in runs:
-        time_us = [t * 1e6 for t in run["data"]["time"]]
-        vout.plot(time_us, run["data"]["vout"], color=COLORS[run["corner"]],
-                  label=f"{run['corner']}, largest step {run['figure']:.1f} mV")
-    vin.plot([t * 1e6 for t in runs[0]["data"]["time"]], runs[0]["data"]["vin"], color="black")
-    vout.set_ylabel("VOUT (V)")
-    vin.set_ylabel("VIN (V)")
-    vin.set_xlabel("time (us)")
-    vout.legend(loc="lower right")
-    vout.set_title(caption(config, "line", "Line steps 2.5 to 3.6 V and back with 1 us edges"))
     save(plt, figure, path)
 
 

@@ -29,20 +29,21 @@ run() {
   output=$(cd "$cases/$(dirname "$case")" && ngspice -b "$(basename "$case").sp" 2>&1)
 }
 
-# line steps
-run line/known
-expect line_up_mv 70 1
-expect line_down_mv 50 1
-expect line_recovery_up_us 3.6 0.1
-expect line_recovery_down_us 8.2 0.1
-expect line_recovery_us 8.2 0.1
+# check CASE NAME VALUE TOLERANCE [NAME VALUE TOLERANCE ...]
+check() {
+  run "$1"
+  shift
+  while [ "$#" -ge 3 ]; do
+    expect "$1" "$2" "$3"
+    shift 3
+  done
+}
 
-run line/swapped
-expect line_up_mv 30 1
-expect line_down_mv 80 1
-expect line_recovery_up_us 6.8 0.1
-expect line_recovery_down_us 3.3 0.1
-expect line_recovery_us 6.8 0.1
+# line steps
+check line/known line_up_mv 70 1 line_down_mv 50 1 \
+  line_recovery_up_us 3.6 0.1 line_recovery_down_us 8.2 0.1 line_recovery_us 8.2 0.1
+check line/swapped line_up_mv 30 1 line_down_mv 80 1 \
+  line_recovery_up_us 6.8 0.1 line_recovery_down_us 3.3 0.1 line_recovery_us 6.8 0.1
 
 # a run that stops early prints an error and no figure
 run line/short
@@ -53,15 +54,8 @@ fi
 grep -q '^Error: the run stopped' <<<"$output" || { echo "short: no error line"; failed=1; }
 
 # VREF lost and back
-run vref_loss/known
-expect pg_vref_loss_us 0.264 0.02
-expect vref_loss_vout_rise_mv 3 0.1
-expect vref_return_overshoot_pct 3 0.05
-
-run vref_loss/late
-expect pg_vref_loss_us 2.064 0.02
-expect vref_loss_vout_rise_mv 0 0.1
-expect vref_return_overshoot_pct 0 0.05
+check vref_loss/known pg_vref_loss_us 0.264 0.02 vref_loss_vout_rise_mv 3 0.1 vref_return_overshoot_pct 3 0.05
+check vref_loss/late pg_vref_loss_us 2.064 0.02 vref_loss_vout_rise_mv 0 0.1 vref_return_overshoot_pct 0 0.05
 
 # a PG that never falls prints an error and no delay
 run vref_loss/stuck
