@@ -1,6 +1,7 @@
 # ldo_core: drawn core of dawn-rail (bias, error amplifier, Cc with Rz, reference filter)
 #
-# Floorplan, bottom to top: C_f and Cc arrays, the rppd segments above Cc, the NMOS row inside a
+# Floorplan, bottom to top: the C_f, C_ff and Cc arrays side by side with a column of rppd segments
+# right of Cc, hold's and PG's capacitors in a row above C_ff and Cc, the NMOS row inside a
 # substrate-tie ring, a channel of Metal4 tracks, and the PMOS row inside an NWell tie ring.
 # NMOS terminals rise to the tracks on Metal3, PMOS terminals drop to them on Metal5, and the nets
 # of the passives drop from the tracks on Metal5. Every vertical is checked against the others
@@ -66,15 +67,17 @@ proc pin {name label} {
 
 # vertical registry: layer x y1 y2 net width, checked for shorts
 # Two verticals keep 0.3 um between their edges, which clears the via pads at their ends.
+# With alone set, a vertical keeps clear of its own net too, because two verticals of one net that
+# nearly touch leave a notch.
 set verticals {}
-proc claim {layer x y1 y2 net {width 0}} {
+proc claim {layer x y1 y2 net {width 0} {alone 0}} {
     global verticals
     if {$width == 0} { set width [expr {$layer eq "metal3" ? 0.4 : 0.8}] }
     set lo [expr {min($y1, $y2)}]
     set hi [expr {max($y1, $y2)}]
     foreach v $verticals {
         lassign $v vlayer vx vlo vhi vnet vwidth
-        if {$vlayer ne $layer || $vnet eq $net} continue
+        if {$vlayer ne $layer || ($vnet eq $net && !$alone)} continue
         set clearance [expr {($width + $vwidth) / 2.0 + 0.3}]
         if {abs($vx - $x) < $clearance && $lo < $vhi + 0.6 && $vlo < $hi + 0.6} {
             error "$layer vertical of $net at x=$x collides with $vnet at x=$vx"
@@ -84,9 +87,9 @@ proc claim {layer x y1 y2 net {width 0}} {
 }
 
 # the first x from x0 rightwards at which a vertical of net fits between y1 and y2
-proc free_x {layer x0 y1 y2 net width} {
+proc free_x {layer x0 y1 y2 net width {alone 0}} {
     for {set x $x0} {1} {set x [expr {$x + 0.2}]} {
-        if {![catch {claim $layer $x $y1 $y2 $net $width}]} {
+        if {![catch {claim $layer $x $y1 $y2 $net $width $alone}]} {
             global verticals
             set verticals [lrange $verticals 0 end-1]
             return $x
@@ -95,7 +98,9 @@ proc free_x {layer x0 y1 y2 net width} {
 }
 
 # channel tracks, bottom to top
-set tracks {vss nsd nsrc tail fb vref rf0 nbias start pbias d1 gate hold hold_n release pg_off pg_pull vin}
+# Nets listed together share a track, where their spans lie apart.
+set tracks {vss {nsd low} nsrc {tail rep_mid} fb vref rf0 nbias start pbias d1 gate ff rep pull
+    {keep pg_pull} {high release} hold hold_n pg_off vin}
 set supplies {vss vin}
 array set track_y {}
 array set track_x {}
@@ -117,20 +122,39 @@ proc rise {net x y} {
 }
 
 # a terminal of the PMOS row, or a passive, meets its track on Metal5
+# The Metal3 pad of its via stack is claimed too, so that the straps between the channels, which
+# cross the PMOS row, keep clear of it.
 proc drop {net x y {from 2}} {
     global track_y
     set ty $track_y($net)
     claim metal5 $x $y $ty $net
+    if {$from <= 3} { claim metal3 $x $y $y $net }
     stack $x $y $from 5
     vbar metal5 $x $y $ty 0.8
     stack $x $ty 4 5
     track_extend $net $x
 }
 
+# whether the verticals of net x pairs, moved right by shift, clear every vertical already there
+proc verticals_fit {terminals shift y direction} {
+    global verticals track_y
+    set saved $verticals
+    set layer [expr {$direction eq "up" ? "metal3" : "metal5"}]
+    set fit [expr {![catch {
+        foreach {net x} $terminals { claim $layer [expr {$x + $shift}] $y $track_y($net) $net }
+    }]}]
+    set verticals $saved
+    return $fit
+}
+
 # MOS wiring: drains on a Metal2 bar above the middle, sources below, each with a stub
 # past the device edge where the vertical leaves, so that no vertical crosses the gate pads.
-proc mos {name generator x y w l nf drain gate source direction} {
-    set bbox [place $name $generator $x $y w $w l $l nf $nf conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+proc mos {name generator x y w l nf drain gate source direction {slide 0}} {
+    # Fingers under 2 um leave no room for two bars between the gate bars, so such a device has no
+    # top gate bar and its drain bar runs over the fingers' top ends.
+    set narrow [expr {$w < 2 && $nf > 1}]
+    set bbox [place $name $generator $x $y w $w l $l nf $nf conn_gates 1 topc [expr {!$narrow}] \
+        viasrc 0 viadrn 0 viagate 0]
     lassign $bbox x1 y1 x2 y2
     set ymid [expr {($y1 + $y2) / 2.0}]
     set labels [expr {$nf == 1 ? {D S} : {D0 S1}}]
@@ -139,10 +163,26 @@ proc mos {name generator x y w l nf drain gate source direction} {
     set pitch [expr {$xs - $xd}]
     lassign [pin $name G] xg yg
 
+    if {$slide} {
+        set terminals [list $drain [expr {$xd - 0.75}] $source [expr {$xd + $nf * $pitch + 0.75}] $gate $xg]
+        set shift 0.0
+        while {![verticals_fit $terminals $shift $ymid $direction]} { set shift [expr {$shift + 0.2}] }
+        select cell $name
+        move e $shift
+        set bbox [box values]
+        lassign $bbox x1 y1 x2 y2
+        set xd [expr {$xd + $shift}]
+        set xg [expr {$xg + $shift}]
+    }
+
     # Narrow fingers keep their two bars 1 um apart, clear of the gate bars above and below.
     set dy [expr {$nf == 1 ? 0.0 : min(($y2 - $y1) / 5.0, max(0.5, $w / 4.0))}]
     set ydrain [expr {$ymid + $dy}]
     set ysource [expr {$ymid - $dy}]
+    if {$narrow} {
+        set ysource [expr {$yg + 0.5}]
+        set ydrain [expr {$ysource + 0.65}]
+    }
     set xlast [expr {$xd + $nf * $pitch}]
     for {set i 0} {$i <= $nf} {incr i} {
         set xstrip [expr {$xd + $i * $pitch}]
@@ -176,11 +216,12 @@ proc mos {name generator x y w l nf drain gate source direction} {
 }
 
 # passives
-# A cmim unit stops at 30 um in the generator, so both capacitors are arrays. Their bottom
-# plates are joined by one Metal5 sheet. The top plates end in 1.64 um tabs, which rise into a
-# TopMetal1 strap held 1.7 um above the plates, because TopMetal1 needs 1.64 um of space.
-proc cap_array {name x y w nx} {
-    place $name cap_cmim 0 0 w $w l $w nx $nx ny $nx
+# A cmim unit stops at 30 um in the generator, so the large capacitors are arrays. The bottom
+# plates of an array are joined by one Metal5 sheet. The top plates end in 1.64 um tabs, which
+# rise into a TopMetal1 strap held 1.7 um above the plates, because TopMetal1 needs 1.64 um of
+# space.
+proc cap_array {name x y w nx ny} {
+    place $name cap_cmim 0 0 w $w l $w nx $nx ny $ny
     move to $x $y
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -190,8 +231,9 @@ proc cap_array {name x y w nx} {
     # An array's generator draws a tab above each top plate, a single unit none, so the tab of a
     # single unit reaches down onto its plate.
     # A unit's plate also ends 0.3 um higher in its box, so its strap sits 0.3 um higher too.
-    set tab_bottom [expr {$nx == 1 ? $y2 - 1.3 : $y2 - 0.5}]
-    set strap [expr {$nx == 1 ? $y2 + 1.9 : $y2 + 1.6}]
+    set single [expr {$nx * $ny == 1}]
+    set tab_bottom [expr {$single ? $y2 - 1.3 : $y2 - 0.5}]
+    set strap [expr {$single ? $y2 + 1.9 : $y2 + 1.6}]
     for {set i 0} {$i < $nx} {incr i} {
         vbar metal6 [expr {$first + $i * $pitch}] $tab_bottom [expr {$strap - 0.6}] 1.64
     }
@@ -199,41 +241,58 @@ proc cap_array {name x y w nx} {
     return [list $x1 $y1 $x2 $strap]
 }
 
-lassign [cap_array cf 0 0 28.75 4] cf_x1 cf_y1 cf_x2 cf_y2
-lassign [cap_array cc [expr {$cf_x2 + 6}] 0 23.35 3] cc_x1 cc_y1 cc_x2 cc_y2
+# C_ff units (columns, rows) and R_F segments
+set cff_units {1 1}
+set rf_segments 16
 
-# resistor segments, tops aligned
-set res_top 142.0
-proc segment {name w l x} {
-    global res_top
+# C_ff sits beside Cc in Cc's own unit and orientation, because their ratio sets a cancellation.
+lassign [cap_array cf 0 0 27.1 3 3] cf_x1 cf_y1 cf_x2 cf_y2
+lassign [cap_array cff [expr {$cf_x2 + 6}] 0 23.35 {*}$cff_units] cff_x1 cff_y1 cff_x2 cff_y2
+lassign [cap_array cc [expr {$cff_x2 + 4}] 0 23.35 3 3] cc_x1 cc_y1 cc_x2 cc_y2
+
+# hold's and PG's capacitors go in a row above C_ff and Cc, clear of their TopMetal1 straps
+# A unit's box is 1.2 um wider than its plate, and its strap ends 2.9 um above the box.
+set hold_caps {ch hold vin 25 cn hold_n vss 25 cr release vss 25 cup pg_off vin 12}
+set caps_y [expr {max($cff_y2, $cc_y2) + 2.0}]
+set caps_top $caps_y
+foreach {name top bottom size} $hold_caps {
+    set caps_top [expr {max($caps_top, $caps_y + $size + 4.1)}]
+}
+
+# resistor column right of Cc: R_F at the bottom, Rz and R_B above it with their tops aligned
+# Rz's segments are 44.4 um long, so the other tops sit 48 um above R_F's.
+set rf_top 61.5
+set res_top [expr {max($rf_top + 48.0, $caps_top + 1.5)}]
+proc segment {name w l x top} {
     set height [expr {$l + 0.86}]
-    place $name rppd $x [expr {$res_top - $height}] w $w l $l bar 0 guard 0
+    place $name rppd $x [expr {$top - $height}] w $w l $l bar 0 guard 0
     return [list [pin $name R1] [pin $name R2]]
 }
 
-set x [expr {$cc_x1 + 2}]
+# The row of hold's capacitors needs about 154 um above C_ff and Cc, so a small C_ff moves the
+# column no further left.
+set column_x [expr {max($cc_x2, $cff_x1 + 154.0) + 4.0}]
+set x $column_x
 foreach name {rzd1 rz1 rz2 rzd2} {
-    set ends($name) [segment $name 2 43.5 $x]
+    set ends($name) [segment $name 2 43.5 $x $res_top]
     set x [expr {$x + 3.8}]
 }
 set x [expr {$x + 1.5}]
 foreach name {rbd1 rb1 rb2 rb3 rb4 rbd2} {
-    set ends($name) [segment $name 1 18 $x]
+    set ends($name) [segment $name 1 18 $x $res_top]
     set x [expr {$x + 2.8}]
 }
-set x [expr {$x + 1.5}]
-foreach name {rf8 rf7 rf6 rf5 rf4 rf3 rf2 rf1} {
-    set ends($name) [segment $name 0.5 60 $x]
-    set x [expr {$x + 2.3}]
-}
-set res_right $x
 
-foreach name {rf8 rf7 rf6 rf5 rf4 rf3 rf2 rf1} {
-    foreach end $ends($name) {
+set x $column_x
+for {set i $rf_segments} {$i >= 1} {incr i -1} {
+    set ends(rf$i) [segment rf$i 0.5 60 $x $rf_top]
+    foreach end $ends(rf$i) {
         lassign $end xh yh
         hbar metal2 $yh [expr {$xh - 0.3}] [expr {$xh + 0.3}] 0.4
     }
+    set x [expr {$x + 2.3}]
 }
+set res_right $x
 
 proc head {name end} {
     global ends
@@ -252,8 +311,9 @@ jumper rz1 rz2 bottom
 jumper rb1 rb2 bottom
 jumper rb2 rb3 top
 jumper rb3 rb4 bottom
-foreach {a b} {rf1 rf2 rf3 rf4 rf5 rf6 rf7 rf8} { jumper $a $b bottom }
-foreach {a b} {rf2 rf3 rf4 rf5 rf6 rf7} { jumper $a $b top }
+for {set i 1} {$i < $rf_segments} {incr i} {
+    jumper rf$i rf[expr {$i + 1}] [expr {$i % 2 ? "bottom" : "top"}]
+}
 
 # dummies and the grounded end of R_B on a Metal2 bus above the heads
 set vss_bus [expr {$res_top + 2.0}]
@@ -274,6 +334,7 @@ lassign [head rz2 bottom] x2 ymid
 set xmid [expr {($x1 + $x2) / 2.0}]
 stack $xmid $ymid 1 6
 vbar metal6 $xmid $ymid $cc_y2 2.0
+hbar metal6 $cc_y2 [expr {$cc_x2 - 1.0}] [expr {$xmid + 1.0}] 2.0
 
 # NMOS row
 # The pair is MFB_A MREF_A MREF_B MFB_B (ABBA) beside its tail, with a grounded dummy at each
@@ -283,24 +344,22 @@ set nmos_y [expr {$res_top + 6.0}]
 set nmos_height 10.74
 set channel_base [expr {$nmos_y + $nmos_height + 4.0}]
 set y $channel_base
-foreach net $tracks {
-    if {$net in $supplies} {
-        set track_y($net) [expr {$y + 0.8}]
-        set y [expr {$y + 2.6}]
-    } else {
-        set track_y($net) $y
-        set y [expr {$y + 1.3}]
+foreach slot $tracks {
+    set pitch [expr {[lindex $slot 0] in $supplies ? 2.6 : 1.3}]
+    foreach net $slot {
+        set track_y($net) [expr {$y + ($pitch - 1.0) / 2.0}]
+        set track_x($net) {}
     }
-    set track_x($net) {}
+    set y [expr {$y + $pitch}]
 }
 set channel_top [expr {$y - 0.6}]
 
 # a row of MOS devices from x0, returning its right edge and its top
-proc mos_row {generator direction y gap devices {x0 3.0}} {
+proc mos_row {generator direction y gap devices {x0 3.0} {slide 0}} {
     set x $x0
     set top $y
     foreach {name w l nf drain gate source} $devices {
-        lassign [mos $name $generator $x $y $w $l $nf $drain $gate $source $direction] x1 y1 x2 y2
+        lassign [mos $name $generator $x $y $w $l $nf $drain $gate $source $direction $slide] x1 y1 x2 y2
         set x [expr {$x2 + $gap}]
         set top [expr {max($top, $y2)}]
     }
@@ -326,8 +385,9 @@ lassign [mos_row sg13_hv_nmos up $nmos_y 2.2 {
 }] nmos_right
 
 # substrate ties around the NMOS row, within 20 um of every N+ area
+# The ring spans the resistor column too, so that R_B's grounded end and the dummies reach it.
 set ring_x1 1.2
-set ring_x2 [expr {$nmos_right + 1.8}]
+set ring_x2 [expr {max($nmos_right + 1.8, $res_right)}]
 tie_ring hvpsc hvpsd $ring_x1 [expr {$nmos_y - 1.8}] $ring_x2 [expr {$nmos_y + $nmos_height + 1.8}]
 set ring_top [expr {$nmos_y + $nmos_height + 1.8}]
 foreach xtie [list $ring_x1 $ring_x2] {
@@ -340,8 +400,31 @@ set ring_bottom [expr {$nmos_y - 1.8}]
 vbar metal2 $bus_x1 $vss_bus $ring_bottom 0.4
 stack $bus_x1 $ring_bottom 1 2
 
+# short NMOS row under the first, between hold's capacitors and the ring
+# Its risers pass the first row on Metal3, so each device slides right until they clear that row's
+# own. The nbias sinks sit side by side, MKEEP_D1 beside MKEEP_GATE (matched sinks on d1 and the
+# gate), and each diode beside its copy.
+set low_y [expr {$ring_bottom - 1.8 - 4.74}]
+lassign [mos_row sg13_hv_nmos up $low_y 2.2 {
+    mkeep_diode 1 1   1  keep  keep  vss
+    mkeep_d1    1 1   10 d1    keep  vss
+    mkeep_gate  1 1   10 gate  keep  vss
+    mkeep_tail  1 1   8  tail  keep  vss
+    mhigh_diode 1 1   1  high  high  vss
+    mhigh_tail  1 1   24 tail  high  vss
+    mhigh_ref   4 2   1  high  nbias vss
+    mlow_ref    2 2   1  low   nbias vss
+    mff_sink    1 2   1  ff    nbias vss
+    mrep_sink   1 2   1  rep   nbias vss
+    mff_balance 1 2   9  gate  nbias vss
+    mpull_diode 2 2   1  pull  pull  vss
+    mpull_copy  2 2   9  gate  pull  vss
+} 3.0 1] low_right
+tie_ring hvpsc hvpsd $ring_x1 [expr {$low_y - 1.8}] [expr {$low_right + 1.8}] $ring_bottom
+
 # PMOS row inside one NWell with its tie ring
 # The mirror is MP1_A MP2_A MP2_B MP1_B (ABBA), with a dummy tied to vin at each end.
+# MLOW_SENSE and MHIGH_SENSE sit beside it, then MLOW_DIODE beside its copy.
 set pmos_y [expr {$channel_top + 4.0}]
 lassign [mos_row sg13_hv_pmos down $pmos_y 3.0 {
     ma      0.5 50 1  start vss   vin
@@ -353,9 +436,26 @@ lassign [mos_row sg13_hv_pmos down $pmos_y 3.0 {
     mp2_b   4   4  1  gate  d1    vin
     mp1_b   4   4  1  d1    d1    vin
     dummy_p2 4  4  1  vin   vin   vin
+    mlow_sense  0.5 4  1  low   d1    vin
+    mhigh_sense 0.5 8  1  high  d1    vin
+    mlow_diode  1   1  1  low   low   vin
+    mlow_copy   1   1  4  keep  low   vin
     mpu_pb  0.5 50 1  pg_off vss  pg_pull
     mpu_pa  0.5 50 1  pg_pull vss vin
 }] pmos_right pmos_top
+
+# feed-forward PMOS in a second tier above the long pull-ups, MFF_DIODE beside MFF_COPY
+# They slide right until their drops clear the pull-ups' own.
+select cell mpu_pb
+set x [expr {[lindex [box values] 0] + 2.0}]
+mos_row sg13_hv_pmos down [expr {$pmos_y + 4.0}] 3.0 {
+    mff_diode 2 2  1  ff      ff      vin
+    mff_copy  2 2  9  gate    ff      vin
+    mrep_top  1 2  1  rep_mid rep_mid vin
+    mrep_bot  2 2  1  rep     rep     rep_mid
+    mff_pull  4 2  1  pull    rep     ff
+} $x 1
+
 set well [list 1.0 [expr {$pmos_y - 1.6}] [expr {$pmos_right + 2.0}] [expr {$pmos_top + 1.6}]]
 lassign $well x1 y1 x2 y2
 rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
@@ -380,6 +480,7 @@ lassign [mos_row sg13_hv_pmos up2 $pmos2_y 3.0 {
     mcopy_t   2  4   1  trk_excess trk_sense  vin
     mexcess_t 2  4   1  trk_excess trk_excess vin
     mturn_t   2  4   1  trk_pull   trk_excess vin
+    mlevel    1  4   1  trk_floor  pbias      vin
     msx       1  4   1  absent     pbias      vin
     msp       10 4   1  hold_src   pbias      vin
     msw_hold  1  1   1  release    absent     hold_src
@@ -413,7 +514,7 @@ set island_right [expr {$series_right + 2.0}]
 
 # second channel, levels above a VIN track
 set channel2_base [expr {$pmos2_top + 6.0}]
-set levels2 19
+set levels2 22
 set level_pitch 1.3
 set channel2_vin [expr {$channel2_base + 0.8}]
 set channel2_first [expr {$channel2_base + 2.6}]
@@ -422,7 +523,7 @@ set nmos2_y [expr {$channel2_vss + 4.6}]
 
 lassign [mos_row sg13_hv_nmos down2 $nmos2_y 3.0 {
     mshunt    1  0.6  1  vref       hold       vss
-    mtail_t   5  2    2  trk_tail   nbias      vss
+    mtail_t   5  2    2  trk_tail_low nbias    vss
     mfb_t     3  2    1  trk_sense  fb         trk_tail
     mref_t    2  4    1  trk_excess vref       trk_tail
     mdiode_t  1  2    1  trk_pull   trk_pull   vss
@@ -446,6 +547,9 @@ lassign [mos_row sg13_hv_nmos down2 $nmos2_y 3.0 {
     mlimit    10 2    2  pg_limit   nbias      vss
     mpg       5  0.5  4  pg         pg_off     vss
     mhold_pg  5  0.5  1  pg         hold       vss
+    mlost     2  0.5  1  pg         absent     vss
+    menable   2  1    1  trk_tail   trk_floor  trk_tail_low
+    mfloor    0.5 2   1  trk_floor  gate       vss
 }] nmos2_right nmos2_top
 set ring2_bottom [expr {$nmos2_y - 1.8}]
 set ring2_top [expr {$nmos2_top + 1.8}]
@@ -477,70 +581,82 @@ lassign [head rz1 top] xt yt
 drop gate $xt $yt
 lassign [head rf1 top] xt yt
 drop rf0 $xt $yt
-lassign [head rf8 top] xt yt
+lassign [head rf$rf_segments top] xt yt
 drop vref $xt $yt
 
-# C_f: top plate on vref through TopMetal1, bottom plate on vss
-set xvref $xt
-set ystrap $cf_y2
-claim metal5 $xvref $yt $ystrap vref
-vbar metal5 $xvref $yt $ystrap 0.8
-stack $xvref $ystrap 5 6
-hbar metal6 $ystrap [expr {$cf_x2 - 1.0}] [expr {$xvref + 1.0}] 2.0
-set xground [expr {$cf_x2 / 2.0}]
-set yground [expr {$cf_y2 - 3.0}]
-claim metal5 $xground $yground $track_y(vss) vss
-vbar metal5 $xground $yground $track_y(vss) 0.8
-stack $xground $track_y(vss) 4 5
+# C_f: top plate on vref, bottom plate on vss
+# A via onto a strap sits on its upper edge, because its pad would come within 1.64 um of the
+# plates.
+set y [expr {$cf_y2 + 1.0}]
+set x [free_x metal5 [expr {$cf_x2 - 3.0}] $y $track_y(vref) vref 0.8]
+stack $x $y 5 6
+drop vref $x $y 5
+set y [expr {$cf_y2 - 3.0}]
+drop vss [free_x metal5 [expr {$cf_x2 / 2.0}] $y $track_y(vss) vss 0.8] $y 5
 
-# hold's and PG's capacitors in a column right of Cc, each with its two plates on Metal5 verticals
-# beside it, which end on the first channel. The highest capacitor takes the innermost verticals, so
-# that no plate's Metal5 crosses another's.
-set hold_caps {ch hold vin 25 cn hold_n vss 25 cr release vss 25 cup pg_off vin 12}
-set y 0.0
-set column_right 0.0
-set cap_plates {}
+# C_ff: bottom plate on vss, top plate on ff, both at its left edge
+set y [expr {$cff_y2 - 3.0}]
+set x [free_x metal5 [expr {$cff_x1 + 1.5}] $y $track_y(vss) vss 0.8 1]
+drop vss $x $y 5
+set y [expr {$cff_y2 + 1.0}]
+set x [free_x metal5 [expr {$x + 2.5}] $y $track_y(ff) ff 0.8 1]
+stack $x $y 5 6
+drop ff $x $y 5
+set caps_x [expr {max($cff_x1 + 8.0, $x + 4.0)}]
+
+# hold's and PG's capacitors, each with its two plates on Metal5 verticals right of it
+# VOUT rises from Cc's bottom plate through the first gap in this row above Cc, so that the MOS
+# rows stay free to the right for later devices.
+set yvout [expr {($cc_y1 + $cc_y2) / 2.0}]
+set vout_x 0
+set x $caps_x
 foreach {name top bottom size} $hold_caps {
-    lassign [cap_array $name [expr {$cc_x2 + 4.0}] $y $size 1] x1 y1 x2 y2
-    set cap_plates [linsert $cap_plates 0 [list $top metal6 $x2 $y2] [list $bottom metal5 $x2 [expr {($y1 + $y2) / 2.0 - 3.0}]]]
-    set y [expr {$y2 + 4.0}]
-    set column_right [expr {max($column_right, $x2)}]
-}
-set x [expr {$column_right + 2.5}]
-set cap_verticals {}
-foreach plate $cap_plates {
-    lassign $plate net layer xplate yplate
-    if {$layer eq "metal6"} {
-        hbar metal6 $yplate [expr {$xplate - 1.0}] [expr {$x + 1.5}] 2.0
-        stack $x $yplate 5 6
-    } else {
-        hbar metal5 $yplate [expr {$xplate - 1.0}] $x 0.8
+    lassign [cap_array $name $x $caps_y $size 1 1] x1 y1 x2 y2
+    set xtop [free_x metal5 [expr {$x2 + 2.5}] $y2 $track_y($top) $top 0.8 1]
+    hbar metal6 $y2 [expr {$x2 - 1.0}] [expr {$xtop + 1.5}] 2.0
+    stack $xtop $y2 5 6
+    drop $top $xtop $y2 5
+    set yplate [expr {($y1 + $y2) / 2.0 - 3.0}]
+    set xbottom [free_x metal5 [expr {$xtop + 2.0}] $yplate $track_y($bottom) $bottom 0.8 1]
+    hbar metal5 $yplate [expr {$x2 - 1.0}] $xbottom 0.8
+    drop $bottom $xbottom $yplate 5
+    set x [expr {$xbottom + 3.0}]
+    if {$vout_x == 0 && $x > $cc_x1 + 1.0} {
+        set saved $verticals
+        foreach item $requests {
+            lassign $item kind net xdrop ydrop
+            if {$kind eq "down2"} { claim metal5 $xdrop $channel2_base $ydrop $net 0.4 }
+        }
+        set vout_x [free_x metal5 $x $yvout $nmos2_y vout 0.8]
+        set verticals $saved
+        claim metal5 $vout_x $yvout $nmos2_y vout
+        set x [expr {$vout_x + 2.5}]
     }
-    lappend cap_verticals [list $net $x $yplate]
-    set x [expr {$x + 2.0}]
 }
-set caps_right $x
+if {$vout_x > $cc_x2 - 1.0} { error "VOUT misses Cc at x=$vout_x" }
+if {$x > $column_x} { error "hold's capacitors run into the resistor column at x=$x" }
 
 # first channel: straps and tracks, with the ports at the left edge
-set core_right [expr {max($ring_x2, $res_right, $caps_right, $island_right, $strap_x) + 2.0}]
 foreach net $strap_nets { track_extend $net $strap_at($net) }
-foreach vertical $cap_verticals {
-    lassign $vertical net x y
-    track_extend $net $x
-}
-foreach net $tracks {
-    if {[llength $track_x($net)] == 0} continue
-    set xs [lsort -real $track_x($net)]
-    set left [expr {[lindex $xs 0] - 0.4}]
-    set right [expr {[lindex $xs end] + 0.4}]
-    if {$net in {vss vin fb gate}} { set left 0 }
-    set width [expr {$net in $supplies ? 2.0 : 0.5}]
-    hbar metal4 $track_y($net) $left $right $width
+foreach slot $tracks {
+    set spans {}
+    foreach net $slot {
+        if {[llength $track_x($net)] == 0} continue
+        set xs [lsort -real $track_x($net)]
+        set left [expr {[lindex $xs 0] - 0.4}]
+        set right [expr {[lindex $xs end] + 0.4}]
+        if {$net in {vss vin fb gate}} { set left 0 }
+        set width [expr {$net in $supplies ? 2.0 : 0.5}]
+        hbar metal4 $track_y($net) $left $right $width
+        lappend spans $left $right
+    }
+    if {[llength $spans] == 4} {
+        lassign $spans left1 right1 left2 right2
+        if {$right1 + 1.0 > $left2 && $right2 + 1.0 > $left1} { error "tracks of $slot overlap" }
+    }
 }
 
 # second channel: spans of every net, with the straps, the VOUT strap and the ports at the left edge
-# VOUT rises from Cc's bottom plate inside its right edge, left of hold's capacitors
-set vout_x [expr {$cc_x2 - 2.0}]
 set ports2 {vref_in pg_tap pg}
 array set span {}
 foreach item $requests {
@@ -612,14 +728,6 @@ foreach net $strap_nets {
     stack $x $track2_y($net) 3 4
 }
 
-foreach vertical $cap_verticals {
-    lassign $vertical net x y
-    set ty $track_y($net)
-    claim metal5 $x $y $ty $net
-    vbar metal5 $x $y $ty 0.8
-    stack $x $ty 4 5
-}
-
 # ports and probed nets
 proc net_label {name layer x y} {
     box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -636,7 +744,6 @@ port_label fb metal4 0.3 $track_y(fb)
 port_label gate metal4 0.3 $track_y(gate)
 foreach net $ports2 { port_label $net metal4 0.3 $track2_y($net) }
 
-set yvout [expr {($cc_y1 + $cc_y2) / 2.0}]
 claim metal5 $vout_x $yvout $track2_y(vout) vout
 vbar metal5 $vout_x $yvout $track2_y(vout) 0.8
 stack $vout_x $track2_y(vout) 4 5
