@@ -24,7 +24,7 @@ iset bench nload {iload/50}
 
 .control
 save vout pg xdut.fb xdut.xloop.xcore.vref
-tran 10n 160u 0 20n
+tran 10n 160u 0 50n
 let tback = 45u + tret
 
 * overshoot above the settled VOUT, which is taken just before the dip

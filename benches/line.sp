@@ -18,7 +18,7 @@ iset bench nload {iload/50}
 
 .control
 save vout
-tran 10n 100u 0 20n
+tran 10n 100u 0 50n
 .include line_measure.inc
 .endc
 .end

@@ -164,8 +164,9 @@ on a 1.1 V/us edge; on d1 the mirror's own pole
 T {nine unit fingers, the gate's standing 1.2 uA
 returns through MFF_BALANCE and MPULL_COPY} 1260 -20 0 0 0.25 0.25 {}
 T {replica sets rep, so MFF_PULL idles near
-the replica's 0.06 uA and takes C_ff's
-current back on a falling VIN} 1420 -560 0 0 0.25 0.25 {}
+0.1 uA and takes C_ff's current back on a
+falling VIN; 6 um, because 4 um let the fall
+reach 96 mV on the extracted core (slow)} 1420 -560 0 0 0.25 0.25 {}
 T {C_ff, one unit of Cc's cmim (Cc has nine),
 copied nine times into the gate} 1920 -40 0 0 0.25 0.25 {}
 N 1180 -350 1180 -380 {}
@@ -244,7 +245,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -320 0 0 {name=MFF_PULL
 l=2u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_hv_pmos

@@ -1,8 +1,10 @@
 # ldo_core: drawn core of dawn-rail (bias, error amplifier, Cc with Rz, reference filter)
 #
 # Floorplan, bottom to top: the C_f, C_ff and Cc arrays side by side with a column of rppd segments
-# right of Cc, hold's and PG's capacitors in a row above C_ff and Cc, the NMOS row inside a
-# substrate-tie ring, a channel of Metal4 tracks, and the PMOS row inside an NWell tie ring.
+# right of Cc, hold's and PG's capacitors in a row above C_ff and Cc, a short NMOS row of the
+# amplifier's feed-forward and slew devices, the NMOS row inside a substrate-tie ring, a channel of
+# Metal4 tracks, and the PMOS row inside an NWell tie ring. A second island above holds hold, the
+# reference filter's switches and tracking, and power-good.
 # NMOS terminals rise to the tracks on Metal3, PMOS terminals drop to them on Metal5, and the nets
 # of the passives drop from the tracks on Metal5. Every vertical is checked against the others
 # before it is painted, so a collision stops the script instead of shorting two nets.
@@ -99,8 +101,10 @@ proc free_x {layer x0 y1 y2 net width {alone 0}} {
 
 # channel tracks, bottom to top
 # Nets listed together share a track, where their spans lie apart.
-set tracks {vss {nsd low} nsrc {tail rep_mid} fb vref rf0 nbias start pbias d1 gate ff rep pull
-    {keep pg_pull} {high release} hold hold_n pg_off vin}
+# The feed-forward's weak-inversion nodes ff, rep and pull keep off the gate's track, whose coupling
+# slowed them on a falling VIN, and sit beside a supply.
+set tracks {vss pull {nsd low} nsrc {tail rep_mid} fb vref rf0 nbias start pbias d1 gate hold hold_n
+    {keep pg_pull} {high release} pg_off rep ff vin}
 set supplies {vss vin}
 array set track_y {}
 array set track_x {}
@@ -453,7 +457,7 @@ mos_row sg13_hv_pmos down [expr {$pmos_y + 4.0}] 3.0 {
     mff_copy  2 2  9  gate    ff      vin
     mrep_top  1 2  1  rep_mid rep_mid vin
     mrep_bot  2 2  1  rep     rep     rep_mid
-    mff_pull  4 2  1  pull    rep     ff
+    mff_pull  6 2  1  pull    rep     ff
 } $x 1
 
 set well [list 1.0 [expr {$pmos_y - 1.6}] [expr {$pmos_right + 2.0}] [expr {$pmos_top + 1.6}]]

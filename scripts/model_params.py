@@ -585,10 +585,12 @@ def port_values(vout, gate, vref):
 
 def core_ramp(folder):
     """VIN at which the bias comes up, and at which C_f then charges, on a slow ramp."""
+    # FB sits at VREF, as the loop holds it on a start-up, so that the gate stays off its floor and the
+    # dropout tracking leaves C_f alone.
     body = f"""vin vin 0 pwl(0 0 {RAMP_TIME:g} {RAMP_TOP:g})
 vref vref_src 0 {VREF:g}
 rref vref_src vref_in {RSOURCE:g}
-vfb fb 0 0
+vfb fb 0 {VREF:g}
 vout vout 0 0
 {CORE}
 xpass vin gate vin ldo_pass"""

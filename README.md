@@ -4,7 +4,9 @@ dawn-rail is a capless 1.8 V low-dropout regulator for the analog and I/O rail o
 
 The loop is a two-stage Miller amplifier. The error amplifier (an hv NMOS pair with a PMOS mirror load) is the first stage, and the PMOS pass device is the second, so Cc and its nulling resistor Rz run from the pass gate to VOUT. A beta-multiplier bias sets Gm1 through one rppd resistor, and an RC filter on the reference gives a soft start. The divider (R1:R2 = 1:2, fifteen equal units with a tap four units below VOUT) draws about 106 uA (divider bench, schematic, tt), which sets gm2 at no load.
 
-Three blocks keep the regulator sane outside regulation. Hold is high by default and needs no bias for it: it pulls the pass gate to VIN, empties C_f behind a series switch that leaves vref_in unloaded, discharges VOUT and holds PG low. Only the running bias together with a VREF-present comparator (vref_in above about 0.8 V, judged against an NMOS threshold) releases it. While the loop is saturated in dropout, a small tracking comparator pulls C_f down to about FB, so a return from a shallow dip restarts softly from VOUT's own level, and a deeper dip that stops the bias ends in hold and a start from zero. The power-good comparator compares the divider's tap with the unfiltered vref_in, with about 2.5% of hysteresis, and drives an open-drain hv NMOS on pg whose gate is pulled to VIN by default.
+Below the crossover the gate must follow VIN while Cc ties it to a quiet VOUT, so something has to supply Cc's current of Cc·dVIN/dt. A ripple feed-forward in the error amplifier does that instead of the first stage's input error: C_ff, one unit of Cc's own cmim, sits on a small diode branch of its own that conducts in both directions, and its current is copied nine times into the gate, against Cc's nine units. Because the branch is outside the loop, its doublet does not touch the crossover. Slew enhancement adds current only while the mirror runs far from balance: matched sinks on the mirror's diode node and on the gate keep the mirror conducting on a falling VIN, and a tail boost helps on a rising one, with pA at balance.
+
+Three blocks keep the regulator sane outside regulation. Hold is high by default and needs no bias for it: it pulls the pass gate to VIN, empties C_f behind a series switch that leaves vref_in unloaded, discharges VOUT and holds PG low. Only the running bias together with a VREF-present comparator (vref_in above about 0.8 V, judged against an NMOS threshold) releases it. While the loop is saturated in dropout, a small tracking comparator pulls C_f down to about FB, so a return from a shallow dip restarts softly from VOUT's own level, and a deeper dip that stops the bias ends in hold and a start from zero. The tracker's tail is switched by a detector of the pass gate at its floor, so a fast line step in regulation never trips it. The power-good comparator compares the divider's tap with the unfiltered vref_in, with about 2.5% of hysteresis, and drives an open-drain hv NMOS on pg whose gate is pulled to VIN by default. The VREF-present comparator also pulls pg low directly, so a lost reference shows on PG within a fraction of a microsecond, before hold has risen.
 
 ```
  VREF ─ vref_in ─[ldo_reffilt]── vref ───────┐
@@ -146,16 +148,17 @@ The tools are taken from the machine:
 
 ## Layout
 
-layout/ldo_core.tcl places the kit's own device generators and wires them. From the bottom, the core holds the C_f (4 x 4 units) and Cc (3 x 3 units) arrays with a column of hold's and PG's single cmim units beside Cc, the rppd segments above Cc, the NMOS row inside a substrate-tie ring, a channel of Metal4 tracks, and the PMOS row inside one NWell with its tie ring. A second island above it holds hold, the reference filter's switches and tracking, and power-good: a PMOS row, a second channel and an NMOS row in its own tie ring, with the series switch in a well of its own on vref_in. NMOS terminals of the first island rise to the tracks on Metal3 and PMOS terminals drop to them on Metal5. In the second island the PMOS row rises on Metal3 and the NMOS row drops on narrow Metal5, and that channel's levels are handed out once every terminal is known, so that nets whose spans do not overlap share a level. Metal3 straps right of the second NMOS row join the nets that both channels carry. The script checks every vertical against the others before it paints it, so a collision stops the build rather than shorting two nets.
+layout/ldo_core.tcl places the kit's own device generators and wires them. From the bottom, the core holds the C_f (3 x 3 units), C_ff (one unit) and Cc (3 x 3 units) arrays side by side, with a column of rppd segments right of Cc, and a row of hold's and PG's single cmim units above C_ff and Cc. Above them sit a short NMOS row with the amplifier's feed-forward and slew devices, the main NMOS row inside a substrate-tie ring, a channel of Metal4 tracks, and the PMOS row inside one NWell with its tie ring, which holds a second tier with the feed-forward's PMOS devices above its long pull-ups. A second island above it holds hold, the reference filter's switches, tracking and floor detector, and power-good: a PMOS row, a second channel and an NMOS row in its own tie ring, with the series switch in a well of its own on vref_in. NMOS terminals of the first island rise to the tracks on Metal3 and PMOS terminals drop to them on Metal5, and the devices of the short NMOS row slide right until their risers clear the main row's own. In the second island the PMOS row rises on Metal3 and the NMOS row drops on narrow Metal5, and that channel's levels are handed out once every terminal is known, so that nets whose spans do not overlap share a level. Metal3 straps right of the second NMOS row join the nets that both channels carry. The script checks every vertical against the others before it paints it, so a collision stops the build rather than shorting two nets.
 
 | Group | Matching |
 |---|---|
 | input pair | MFB_A MREF_A MREF_B MFB_B in one row (ABBA), beside the tail, with a grounded dummy at each end |
 | mirror | MP1_A MP2_A MP2_B MP1_B (ABBA) in the PMOS row, with a dummy tied to vin at each end |
 | beta multiplier | M2_A M2_B M1 M2_C M2_D, the unit device between two pairs of its K = 4 partner |
-| resistors | R_F as eight 60 um segments, R_B as four 18 um segments and Rz as two units, each group on one pitch, with end dummies on R_B and Rz |
+| resistors | R_F as sixteen 60 um segments, R_B as four 18 um segments and Rz as two units, each group on one pitch, with end dummies on R_B and Rz |
 | PG comparator | its pair as MTAP_A MREF_A MREF_B MTAP_B (ABBA) in the second NMOS row, with a grounded dummy at each end |
-| capacitors | Cc's bottom plate (Metal5) on VOUT, C_f's bottom plate on vss |
+| feed-forward and slew | C_ff beside Cc in Cc's own unit and orientation, because nine Cc units against nine copies of one C_ff unit set the cancellation. MKEEP_D1 beside MKEEP_GATE (the matched sinks), each diode beside its copy, and the nbias sinks side by side |
+| capacitors | Cc's bottom plate (Metal5) on VOUT, C_f's and C_ff's bottom plates on vss |
 
 Magic writes rppd without the EXTBlock layer, so layout/extblock.py adds it over each resistor body before the GDS is used. The ports and the probed nets nbias, pbias, start, vref and hold are labelled on metal in the top cell.
 
