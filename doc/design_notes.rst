@@ -210,3 +210,20 @@ The design before the feed-forward read 24 to 61% at the slow corner. In the har
 3. The same boost with a 160/0.4 um PMOS diode in series, which stops the pull-up near the no-load VSG. It read 7.1 / 11.6 / 6.5% at tt, 6.0 / 10.3 / 4.4% at slow and 8.1 / 11.8 / 6.7% at fast, with VOUT no lower than 1.736 V after the peak and the reference left at 1.200 V. It is not in the design, because at the slow corner the faster sense (L = 2 um) no longer tracks its nbias reference at -40 C, leaves the boost partly on in regulation, and would move the offset and the ground current.
 
 dip_fast_return stays in signoff/pending with the design's figures. A fix needs a detector that fires within about 20 ns of FB passing the reference, input-referred rather than sensing the mirror's current, together with a pull-up that stops at the no-load VSG as in the third attempt.
+
+The falling line step on the extracted core
+-------------------------------------------
+
+On the schematic core the falling step read 74 mV at the slow corner with no load, but the first sign-off run on the extracted core read 100.8 mV there, against 90 mV. The feed-forward's pull side runs in weak inversion at under 0.1 uA, so its nodes ff, rep and pull are slow, and in the first channel the ff track lay beside the gate's, which coupled 11.6 fF of the gate's fall into ff. With ff, rep and pull moved beside a supply track the coupling fell to 3.1 fF and the step to 95.8 mV. MFF_PULL at 6 um instead of 4 um (8 um read 80.8 mV) brings it to 86.5 mV (line bench, extracted core, slow, no load). The pull side's idle current rises with it, and the ground current at tt reads 125.6 uA, 1.9 uA above the design without the feed-forward and slew enhancement.
+
+Layout of the feed-forward and the floor detector
+-------------------------------------------------
+
+Several builds stopped or failed DRC on the way:
+
+* The via stacks onto the new C_ff and C_f straps were centred on the strap, so their 3 um TopMetal1 pads came within 1.64 um of the top plates (TM1.b). They now sit on the strap's upper edge.
+* A d1 wire onto C_ff landed a fraction of a micron from MP2_A's own d1 drop, and since `claim` skipped wires of the same net, it left a Metal5 sliver and notch (M5.a, M5.b). Wires beside the capacitors now keep clear of their own net too.
+* A Metal3 strap between the channels crossed a new PMOS device's via stack, which `claim` did not know about (M3.b). `drop` now also claims the Metal3 pad of its stack.
+* The new NMOS devices did not fit in the rows, so they have a short row of their own under the first one. Its risers first went up on Metal5 and hit each other and the PMOS row's drops, so they rise on Metal3 and each device slides right until its risers clear the first row's.
+* On 1 um multi-finger devices the via pads sat 0.09 um from the gate bars, 68 M1.b errors that also shorted keep and low in LVS. Devices with fingers under 2 um now have no top gate bar, and their drain bar runs over the finger tops.
+* VOUT's vertical, which rises from Cc's plate through the row of hold's capacitors up to the second island, hit a drop of that island's NMOS row, and the floor detector and the VREF-loss PG device first pushed the row's drops into its path. VOUT's position search now treats those drops as obstacles, and the new second-island devices sit at the row's end. The second channel needs 22 levels.
