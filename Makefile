@@ -68,16 +68,26 @@ build/model/verilator/Vtb_dawn_rail: $(MODEL_SOURCES)
 	@mkdir -p $(@D)
 	verilator --binary --timing -j $(JOBS) --top-module tb_dawn_rail -Mdir $(@D) $(MODEL_SOURCES)
 
+# The configurations run side by side, each into a log of its own that is printed whole when it ends,
+# because the regulator's faults leave cores idle that the core's own runs can use.
 check: netlist layout
 	@start=$$(date +%s); bash tests/run_tests.sh; status=$$?; \
 	echo "tests took $$(( $$(date +%s) - start )) s"; exit $$status
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
+	@rm -rf build/check && mkdir -p build/check
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( start=$$(date +%s); signoff run -j $(JOBS) $$config > build/check/$$name.log 2>&1; status=$$?; \
+		  echo "signoff run $$config took $$(( $$(date +%s) - start )) s, exit $$status" >> build/check/$$name.log; \
+		  echo $$status > build/check/$$name.status ) & \
+	done; wait
 	@status=0; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		start=$$(date +%s); \
-		signoff run -j $(JOBS) $$config || status=$$?; \
-		echo "signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+		cat build/check/$$name.log; \
+		code=$$(cat build/check/$$name.status 2>/dev/null || echo 1); \
+		[ "$$code" -eq 0 ] || status=$$code; \
 	done; \
 	echo "cat signoff/pending"; \
 	cat signoff/pending || status=1; \

@@ -106,9 +106,9 @@ Rows that gave no value in this run, which signoff judges as errors: op_direct.
 
 <!-- results table end -->
 
-The project rows hold Gm1·C2/(Cc·gm2) below 1 and Rz above 1/gm2 at no load, check that the rppd model makes its thermal noise (so that the noise bench can be trusted), ask for a clean start when VREF arrives 30 us after the VIN ramp begins, and hold the current of the core that bias_start forces on inside a window, so that a dead reference cannot pass as a ratio of 1. The latch-up and wide-metal rows come from our own rule script (scripts/layout_rules.py) on the drawn core. Six rows hold the terms of the VOUT error budget (core_offset, divider_ratio_error, loop_dc_gain, line_regulation, load_regulation and vout_temperature), and three hold the model's own dropout and its undershoot and settling against the transistors. Hold, the soft start and power-good have their own rows: dip_overshoot, dip_recovery, dip_restart and pg_dip on the dip bench, startup_monotonic and pg_startup on the 10 us ramp, hold_margin on the dropout sweep, vref_in_load, no_vref and no_vref_pg on the hold bench, pg_rise, pg_fall, pg_hysteresis and pg_low on the PG bench, and pg_load_step on the load step. op_direct asks for the regulating operating point from a plain `op` with ngspice's transient fallback turned off. What is still open is listed in signoff/pending, which CI prints: dip_overshoot misses its limit after a dip to 1.8 V at no load, and op_direct fails at most of its points, each after three recorded attempts (doc/design_notes.rst), and the enable input and the rest of the regulator drawn are later work.
+The project rows hold Gm1·C2/(Cc·gm2) below 1 and Rz above 1/gm2 at no load, check that the rppd model makes its thermal noise (so that the noise bench can be trusted), ask for a clean start when VREF arrives 30 us after the VIN ramp begins, and hold the current of the core that bias_start forces on inside a window, so that a dead reference cannot pass as a ratio of 1. The latch-up and wide-metal rows come from our own rule script (scripts/layout_rules.py) on the drawn core. Six rows hold the terms of the VOUT error budget (core_offset, divider_ratio_error, loop_dc_gain, line_regulation, load_regulation and vout_temperature), and three hold the model's own dropout and its undershoot and settling against the transistors. Hold, the soft start and power-good have their own rows: dip_overshoot, dip_recovery, dip_restart, track_level and pg_dip on the dip bench, startup_monotonic and pg_startup on the 10 us ramp, hold_margin on the dropout sweep, vref_in_load, no_vref, no_vref_pg, pg_vref_loss, vref_loss_vout and vref_return_overshoot on the hold bench, pg_rise, pg_fall, pg_hysteresis and pg_low on the PG bench, and pg_load_step on the load step. Line transients have line_step_up, line_step_down and line_step_recovery on the line bench (VIN 2.5 to 3.6 V and back with 1 us edges), psrr_feedforward (at least 30 dB at 100 kHz) and dip_fast_return (the dips to 1.2, 1.6 and 1.8 V with VIN back in 1 us). op_direct asks for the regulating operating point from a plain `op` with ngspice's transient fallback turned off. What is still open is listed in signoff/pending, which CI prints: dip_overshoot misses its limit after a dip to 1.8 V at no load, dip_fast_return after the fast returns from 1.6 and 1.8 V, and op_direct fails at some of its points, each after three recorded attempts (doc/design_notes.rst), and the enable input and the rest of the regulator drawn are later work.
 
-signoff notes that some operating points of the regulation, lowvin, loop, psrr and load_step benches (most of the lowvin samples at -40 C among them) are found only through ngspice's transient fallback, which the configuration runs to 300 us. Their figures agree with runs that converged directly, but the caveat stands, and doc/design_notes.rst has the details.
+Most benches start from a guess of the running state (benches/op_guess.inc, a `.nodeset` on the bias, the filtered reference and hold), which lets ngspice's own operating point find the regulating state at the typical and fast corners. At the slow corner the extracted core's operating point still misses every stepping method, and signoff notes that those points (all lowvin samples among them) are found only through ngspice's transient fallback, which the configuration runs to 100 us, twenty time constants of the reference filter. Against a 300 us fallback the worst of 40 lowvin samples at -40 C moved by 0.06 mV. doc/design_notes.rst has the details.
 
 The drawn core has its own configuration, signoff/ldo_core.toml, whose rows core_gm1 and core_offset are in the table above. Its layout checks, from `signoff run signoff/ldo_core.toml` on this revision:
 
