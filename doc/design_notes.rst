@@ -126,8 +126,9 @@ op_direct runs a plain operating point with ngspice's transient fallback turned 
 1. An always-on 0.5/50 um PMOS from VIN into nbias, so that the dead state no longer exists. The point converged at every corner (VOUT 1.8002 to 1.8049 V, schematic), but the trickle lifted the whole bias and the ground current at tt rose from 123.8 to 132.7 uA, past the locked 130 uA.
 2. The diode under the start-up injection device removed, so that injection starts one threshold earlier, now that the C_f switch no longer hangs on start. The 5 mA point converged and the no-load point still failed.
 3. A trickle four times weaker (four 0.5/50 um devices in series). The point still failed, and the ground current already rose by 2.5 uA.
+4. The new first stage, with the feed-forward branch, the slew enhancement and the tracker switched by the gate's floor, run as it stands. On the schematic core the plain op converged at 11 of the 12 points and failed only at tt, -40 C, no load. On the extracted core it converged at 8 of 12 and failed at the slow corner with no load at both temperatures and at two more points (sign-off run of this revision).
 
-op_direct stays in signoff/pending with its best figure. In the sign-off run of this revision it converged on the extracted core at one of its 12 points (tt, -40 C, 5 mA, 1.8002 V) and failed at the others. The benches keep the 300 us transient fallback, whose figures agree with the direct points where both exist.
+op_direct stays in signoff/pending with its best figure. The benches keep the transient fallback, now 100 us long, whose figures agree with the direct points where both exist.
 
 Gate vias of short devices
 --------------------------
@@ -147,13 +148,15 @@ The first LVS of the drawn hold cell shorted vin, vss and vout. VOUT still left 
 Overshoot after a dip to 1.8 V at no load
 -----------------------------------------
 
-After a dip to 1.8 V at no load, VOUT overshoots by 7.0 to 7.4% (dip bench, schematic, every corner), against the 5% of dip_overshoot. At VIN 1.8 V and no load the pass device is in deep triode and VOUT sits at 1.798 V, so FB is only about 1.4 mV below the filtered reference. The tracking cannot see that, since it acts only from 54 mV, and the first stage's gain still winds the gate down to its floor near 0.66 V. When VIN comes back, VOUT follows it until the first stage has slewed the gate up again. At 5 mA the same dip gives 3.6%, and every other depth stays below 5% at both loads. Three attempts were recorded:
+After a dip to 1.8 V at no load, VOUT overshot by 7.0 to 7.4% (dip bench, schematic, every corner) before the feed-forward, against the 5% of dip_overshoot. At VIN 1.8 V and no load the pass device is in deep triode and VOUT sits at 1.798 V, so FB is only about 1.4 mV below the filtered reference. The tracking cannot see that, since it acts only from 54 mV, and the first stage's gain still winds the gate down to its floor near 0.66 V. When VIN comes back, VOUT follows it until the first stage has slewed the gate up again. At 5 mA the same dip gives 3.6%, and every other depth stays below 5% at both loads. Four attempts were recorded:
 
 1. The tracking alone, which fixed the 1.2 and 1.6 V dips (3.9% at 1.6 V, tt) and left this case at 7.2% at tt.
 2. An overshoot clamp, a comparator of FB against the filtered reference with a built-in offset of 28 to 41 mV that drives a PMOS onto the gate. On the schematic the dip read 4.3, 3.8 and 4.7% at tt, slow and fast, but 2 of 10 mismatch seeds at the fast corner read above 5%, and on the extracted core the fast corner read 5.19%. The clamp also pushes the gate past its need, so VOUT fell 3.0 to 4.5% below 1.8 V after its peak, and 7% after the 1.6 V dip at the fast corner.
 3. The same clamp with its offset lowered (the dead-zone sink from 19/2 to 15/2 um). The extracted fast corner read 4.44%, but at the slow corner VOUT fell from its 1.879 V peak to 1.506 V within 0.5 us.
 
-A fall to 84% of 1.8 V after a dip is worse than a 7% overshoot, so the clamp is not in the design. dip_overshoot stays in signoff/pending with its best figure, the 7.24% of the design as it stands (tt, no load, dip to 1.8 V), and its other 66 cases are met. A fix would have to stop the first stage winding up while VOUT sits a few mV low in dropout, which neither a threshold on FB nor one on the gate can tell from a heavy load at low VIN.
+4. The new first stage as it stands, whose feed-forward copies C_ff's current into the gate as VIN returns. The dip read 6.0 to 6.2% on the schematic core and 6.3% at the fast corner on the extracted core (dip bench, sign-off run of this revision), against 7.0 to 7.4% before.
+
+A fall to 84% of 1.8 V after a dip is worse than a 7% overshoot, so the clamp is not in the design. dip_overshoot stays in signoff/pending with its best figure, the 6.3% of the design as it stands (fast, no load, dip to 1.8 V), and its other 33 cases are met. A fix would have to stop the first stage winding up while VOUT sits a few mV low in dropout, which neither a threshold on FB nor one on the gate can tell from a heavy load at low VIN.
 
 A core held off in its own configuration
 ----------------------------------------
@@ -227,3 +230,13 @@ Several builds stopped or failed DRC on the way:
 * The new NMOS devices did not fit in the rows, so they have a short row of their own under the first one. Its risers first went up on Metal5 and hit each other and the PMOS row's drops, so they rise on Metal3 and each device slides right until its risers clear the first row's.
 * On 1 um multi-finger devices the via pads sat 0.09 um from the gate bars, 68 M1.b errors that also shorted keep and low in LVS. Devices with fingers under 2 um now have no top gate bar, and their drain bar runs over the finger tops.
 * VOUT's vertical, which rises from Cc's plate through the row of hold's capacitors up to the second island, hit a drop of that island's NMOS row, and the floor detector and the VREF-loss PG device first pushed the row's drops into its path. VOUT's position search now treats those drops as obstacles, and the new second-island devices sit at the row's end. The second channel needs 22 levels.
+
+CI time
+-------
+
+The landing of hold and power-good took 28.6 minutes in CI on 8 cores. Most of it went into ngspice's transient fallback: the extracted core's operating point misses gmin and source stepping at most points, and every such point then ran a 300 us transient before its own analysis. Four changes, each checked against the figures it could move, brought it down:
+
+* The benches that start in regulation include benches/op_guess.inc, a `.nodeset` of the running bias, the filtered reference, start and hold. It lets the plain operating point converge at the typical and fast corners (regulation bench, extracted core, from 15 to 3 s a run). At the slow corner it does not, nor with rshunt at 1e10 or with gmin and source stepping switched off (then the transient fallback itself fails), so those points keep the fallback.
+* The fallback runs to 100 us instead of 300 us, twenty time constants of the reference filter. The worst of 40 lowvin samples at -40 C moved by 0.06 mV, and 50 us moved them by about 1 mV, so 100 us stays.
+* The regulation bench runs VIN up at no load, the load up at 3.6 V and VIN down at 5 mA in one DC sweep of a control voltage, so each run needs one operating point instead of two. The dip and line benches run with a 50 ns step limit instead of 20 ns, which moved the dip figures by under 0.1% of VOUT and halved their time. The PG threshold ramp runs at 2.5 instead of 1 mV/us, which moves the rising threshold by about 0.3% and the falling one by 0.1%.
+* The faults that reran long rows are judged by short ones (track_cut by track_level on one dip, pg_cross by pg_low), the model bench runs its block runs, transistor runs and both simulators side by side and comes first in its configuration, and make check runs the two configurations side by side.

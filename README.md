@@ -116,7 +116,7 @@ The drawn core has its own configuration, signoff/ldo_core.toml, whose rows core
 |---|---|---|---|
 | DRC, the kit's KLayout deck | no error | clean | drawn core |
 | LVS against build/spice/ldo_core.spice | match | match | drawn core |
-| area | 0.05 mm² budget, 0.06 mm² with hold and PG | 68,239 um² (over both) | drawn core |
+| area | 0.072 mm² with the feed-forward and slew enhancement | 71,556 um² | drawn core |
 
 Six slips are planted in copies of the project, and each is caught for its own reason in this revision's sign-off run: cc_to_vss (Cc's output plate on the vss rail in the layout script) takes the phase margin to 10.2 degrees at the fast corner, startup_cut (the start-up device's drain off pbias) leaves the ramped core dead at the slow corner (start_ratio 4.5e-5), pass_tenth (the pass array at a tenth of its fingers in its schematic) takes the model's dropout to 695.6 and 790.1 mV at the slow corner, pair_cross (one FB half of the common-centroid pair on vref) fails the LVS of ldo_core, track_cut (the tracker's output mirror cut off from its pull-down, in the schematic and the layout script alike) leaves the filtered reference up to 507 mV above FB where VIN comes back (dip_restart), and pg_cross (the PG comparator's inputs crossed the same way) makes PG high at low VOUT, so its hysteresis reads -7.9 to -10.1% (pg_hysteresis). track_cut is judged by dip_restart rather than dip_overshoot, which already misses its dip to 1.8 V without the slip, and pg_cross by pg_hysteresis rather than pg_rise, whose bound at the ramp's start is the same in every sample, which signoff reports as an error rather than a miss.
 
