@@ -111,7 +111,7 @@ def write_spiceinit(folder):
         if not path.exists():
             raise ParameterError(f"{path} not found")
         lines.append(f"osdi '{path}'")
-    lines.append("optran 1 1 1 100n 100u 0")
+    lines.append("optran 1 1 1 1u 100u 0")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

@@ -3,8 +3,6 @@
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-log=$(mktemp)
-trap 'rm -f "$log"' EXIT
 
 # A make that runs this script passes its jobserver and flags on, and the makes below must not see them.
 unset MAKEFLAGS MFLAGS MAKELEVEL
@@ -82,7 +80,7 @@ test_datasheet_tables() {
   bash "$root/tests/test_datasheet_tables.sh"
 }
 
-# run all
+# run all, side by side, each into a log of its own, reported in order
 passed=0
 failed=0
 tests=$(compgen -A function test_)
@@ -91,13 +89,20 @@ if [ -z "$tests" ]; then
   failed=1
 fi
 
+logs=$(mktemp -d)
+trap 'rm -rf "$logs"' EXIT
 for name in $tests; do
-  if "$name" >"$log" 2>&1; then
+  ( "$name" >"$logs/$name.log" 2>&1; echo $? >"$logs/$name.status" ) &
+done
+wait
+
+for name in $tests; do
+  if [ "$(cat "$logs/$name.status" 2>/dev/null)" = 0 ]; then
     echo "ok   ${name#test_}"
     passed=$((passed + 1))
   else
     echo "FAIL ${name#test_}"
-    sed 's/^/    /' "$log"
+    sed 's/^/    /' "$logs/$name.log"
     failed=$((failed + 1))
   fi
 done

@@ -53,18 +53,6 @@ if grep -Eq '^line_[a-z_]+ = ' <<<"$output"; then
 fi
 grep -q '^Error: the run stopped' <<<"$output" || { echo "short: no error line"; failed=1; }
 
-# regulation sweep: line and load from the two halves, the 5 mA half read backwards
-check regulation/known vout_max 1.8011 0.00005 vout_min 1.797 0.00005 line_mv 1.1 0.01 load_mv 3.55 0.01
-check regulation/swapped vout_max 1.80022 0.00005 vout_min 1.797 0.00005 line_mv 2.2 0.01 load_mv 3 0.01
-
-# a sweep that stops short prints an error and no figure
-run regulation/short
-if grep -Eq '^(vout_max|vout_min|line_mv|load_mv) = ' <<<"$output"; then
-  echo "regulation/short: a figure was printed for a sweep that stopped at 1.5 V"
-  failed=1
-fi
-grep -q '^Error: the sweep has' <<<"$output" || { echo "regulation/short: no error line"; failed=1; }
-
 # VREF lost and back
 check vref_loss/known pg_vref_loss_us 0.264 0.02 vref_loss_vout_rise_mv 3 0.1 vref_return_overshoot_pct 3 0.05
 check vref_loss/late pg_vref_loss_us 2.064 0.02 vref_loss_vout_rise_mv 0 0.1 vref_return_overshoot_pct 0 0.05

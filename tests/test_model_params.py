@@ -110,7 +110,7 @@ def test_write_spiceinit():
             assert lines[2] == f"osdi '{osdi / 'psp103.osdi'}'"
             assert len([line for line in lines if line.startswith("osdi ")]) == 4
             assert "$PDK_ROOT" not in "".join(lines)
-            assert lines[-1] == "optran 1 1 1 100n 100u 0"
+            assert lines[-1] == "optran 1 1 1 1u 100u 0"
         finally:
             if saved is None:
                 os.environ.pop("PDK_ROOT", None)
