@@ -126,7 +126,7 @@ op_direct runs a plain operating point with ngspice's transient fallback turned 
 1. An always-on 0.5/50 um PMOS from VIN into nbias, so that the dead state no longer exists. The point converged at every corner (VOUT 1.8002 to 1.8049 V, schematic), but the trickle lifted the whole bias and the ground current at tt rose from 123.8 to 132.7 uA, past the locked 130 uA.
 2. The diode under the start-up injection device removed, so that injection starts one threshold earlier, now that the C_f switch no longer hangs on start. The 5 mA point converged and the no-load point still failed.
 3. A trickle four times weaker (four 0.5/50 um devices in series). The point still failed, and the ground current already rose by 2.5 uA.
-4. The new first stage, with the feed-forward branch, the slew enhancement and the tracker switched by the gate's floor, run as it stands. On the schematic core the plain op converged at 11 of the 12 points and failed only at tt, -40 C, no load. On the extracted core it converged at 8 of 12 and failed at the slow corner with no load at both temperatures and at two more points (sign-off run of this revision).
+4. The new first stage, with the feed-forward branch, the slew enhancement and the tracker switched by the gate's floor, run as it stands. On the schematic core the plain op converged at 11 of the 12 points and failed only at tt, -40 C, no load. On the extracted core it converged at 8 of 12 (1.8014 to 1.8057 V) and failed at all four points of the slow corner (sign-off run of this revision).
 
 op_direct stays in signoff/pending with its best figure. The benches keep the transient fallback, now 100 us long, whose figures agree with the direct points where both exist.
 
@@ -234,9 +234,11 @@ Several builds stopped or failed DRC on the way:
 CI time
 -------
 
-The landing of hold and power-good took 28.6 minutes in CI on 8 cores. Most of it went into ngspice's transient fallback: the extracted core's operating point misses gmin and source stepping at most points, and every such point then ran a 300 us transient before its own analysis. Four changes, each checked against the figures it could move, brought it down:
+The landing of hold and power-good took 28.6 minutes in CI on 8 cores. Most of it went into ngspice's transient fallback: the extracted core's operating point misses gmin and source stepping at most points, and every such point then ran a 300 us transient before its own analysis. These changes, each checked against the figures it could move, brought it down:
 
 * The benches that start in regulation include benches/op_guess.inc, a `.nodeset` of the running bias, the filtered reference, start and hold. It lets the plain operating point converge at the typical and fast corners (regulation bench, extracted core, from 15 to 3 s a run). At the slow corner it does not, nor with rshunt at 1e10 or with gmin and source stepping switched off (then the transient fallback itself fails), so those points keep the fallback.
-* The fallback runs to 100 us instead of 300 us, twenty time constants of the reference filter. The worst of 40 lowvin samples at -40 C moved by 0.06 mV, and 50 us moved them by about 1 mV, so 100 us stays.
-* The regulation bench runs VIN up at no load, the load up at 3.6 V and VIN down at 5 mA in one DC sweep of a control voltage, so each run needs one operating point instead of two. The dip and line benches run with a 50 ns step limit instead of 20 ns, which moved the dip figures by under 0.1% of VOUT and halved their time. The PG threshold ramp runs at 2.5 instead of 1 mV/us, which moves the rising threshold by about 0.3% and the falling one by 0.1%.
-* The faults that reran long rows are judged by short ones (track_cut by track_level on one dip, pg_cross by pg_low), the model bench runs its block runs, transistor runs and both simulators side by side and comes first in its configuration, and make check runs the two configurations side by side.
+* The fallback runs to 100 us instead of 300 us, twenty time constants of the reference filter, in 1 us steps instead of 100 ns. The worst of 40 lowvin samples at -40 C moved by 0.06 mV with the shorter run, and 50 us moved them by about 1 mV, so 100 us stays. The longer steps gave the same regulation and PG figures to the last printed digit in a fifth less time.
+* The dip and line benches run with a 50 ns step limit instead of 20 ns, which moved the dip figures by under 0.1% of VOUT and halved their time. The PG threshold ramp runs at 2.5 instead of 1 mV/us, which moves the rising threshold by about 0.3% and the falling one by 0.1%.
+* The faults that reran long rows are judged by short ones (track_cut by track_level on one dip, pg_cross by pg_low), the model bench runs its block runs, transistor runs and both simulators side by side, and make check runs the tests side by side and the two configurations side by side.
+
+A regulation bench that ran VIN up at no load, the load up at 3.6 V and VIN down at 5 mA in one DC sweep of a control voltage, so that each run needed one operating point instead of two, was tried and dropped: in the sign-off run one tt mismatch sample lost its operating point (the transient fallback stopped on too small a step) and the bench was not faster at the slow corner.

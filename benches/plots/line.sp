@@ -2,7 +2,9 @@
 .include ../../spice/dawn_rail.spice
 .param iload=0
 
-* as in the line bench: up at 20 us, down at 60 us
+* as in the line bench: up at 20 us, down at 60 us, the same at every corner, so the corner's own VIN
+* is only recorded
+.csparam corner_vdd={vdd}
 vin vin 0 pwl(0 2.5 20u 2.5 21u 3.6 60u 3.6 61u 2.5)
 vref vref_src 0 1.2
 rref vref_src vref 10k

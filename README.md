@@ -42,65 +42,74 @@ Every figure below comes from `signoff run signoff/dawn_rail.toml` and `signoff 
 
 | Row | Limit | Least | Greatest | Worst at | Source |
 |---|---|---|---|---|---|
-| vout_typical | 1.764 to 1.836 V | 1.8004 V | 1.8004 V | tt | E |
-| vout_corners | 1.746 to 1.854 V | 1.7998 V | 1.8009 V | fast | E |
-| vout_high | at most 1.836 V | 1.7963 V | 1.8091 V | fast, mean + 3 sigma of 40 samples | E |
-| vout_low | at least 1.764 V | 1.7944 V | 1.8065 V | slow, mean - 3 sigma of 40 samples | E |
-| vout_lowvin_high | at most 1.854 V | 1.7953 V | 1.804 V | slow temp=85 vdd=2.2 sample 8 | E |
-| vout_lowvin_low | at least 1.746 V | 1.7953 V | 1.804 V | slow temp=-40 vdd=2.2 sample 17 | E |
-| dropout | at most 300 mV | 82.396 mV | 106.55 mV | slow temp=85 | E |
-| phase_margin | at least 45 deg | 65.589 deg | 94.412 deg | fast iload=0 | E |
-| bias_start | 0.95 to 1.05 | 0.99997 | 1 | fast tramp=1e-05 | E |
-| startup_settle | at most 50 us | 27.03 us | 39.541 us | slow iload=0.005 | E |
+| vout_typical | 1.764 to 1.836 V | 1.8016 V | 1.8016 V | tt | E |
+| vout_corners | 1.746 to 1.854 V | 1.7997 V | 1.8025 V | fast | E |
+| vout_high | at most 1.836 V | 1.7969 V | 1.8133 V | fast, mean + 3 sigma of 40 samples | E |
+| vout_low | at least 1.764 V | 1.7939 V | 1.8087 V | slow, mean - 3 sigma of 40 samples | E |
+| vout_lowvin_high | at most 1.854 V | 1.7946 V | 1.8047 V | slow temp=85 vdd=2.2 sample 37 | E |
+| vout_lowvin_low | at least 1.746 V | 1.7946 V | 1.8047 V | slow temp=-40 vdd=2.2 sample 4 | E |
+| dropout | at most 300 mV | 82.602 mV | 106.88 mV | slow temp=85 | E |
+| phase_margin | at least 45 deg | 64.732 deg | 93.564 deg | fast iload=0 | E |
+| bias_start | 0.95 to 1.05 | 1 | 1.0003 | fast tramp=1e-05 | E |
+| startup_settle | at most 50 us | 27.078 us | 37.954 us | slow iload=0.005 | E |
 | startup_overshoot | at most 5 % | 0 % | 0 % | all 6 equal | E |
-| psrr_dc | at least 50 dB | 65.238 dB | 86.723 dB | fast iload=0 vdd=2.5 | E |
-| psrr_100k | at least 20 dB | 21.606 dB | 25.482 dB | slow iload=0.005 vdd=2.5 | E |
-| ground_current | at most 130 uA | 123.74 uA | 123.74 uA | tt | S |
-| load_undershoot (stretch) | at most 300 mV | 71.852 mV | 78.226 mV | slow | E |
-| output_noise (stretch) | at most 150 uV | 20.947 uV | 26.188 uV | fast | S |
-| model_icarus | at most 3 mV | 0.0515 mV | 0.068 mV | fast | M |
-| model_verilator | at most 3 mV | 0.0515 mV | 0.068 mV | fast | M |
-| gm_ratio (project) | at most 1 | 0.56905 | 0.84363 | fast iload=0 | E |
-| rz_gm2 (project) | at least 1 | 4.7922 | 6.5564 | fast iload=0 | E |
+| psrr_dc | at least 50 dB | 54.34 dB | 71.702 dB | fast iload=0 vdd=3.6 | E |
+| psrr_100k | at least 20 dB | 38.431 dB | 58.954 dB | slow iload=0 vdd=2.5 | E |
+| ground_current | at most 130 uA | 125.64 uA | 125.64 uA | tt | S |
+| load_undershoot (stretch) | at most 300 mV | 74.45 mV | 80.774 mV | slow | E |
+| output_noise (stretch) | at most 150 uV | 30.61 uV | 38.844 uV | fast | S |
+| model_icarus | at most 3 mV | 0.0463 mV | 0.1755 mV | slow | M |
+| model_verilator | at most 3 mV | 0.0463 mV | 0.1755 mV | slow | M |
+| gm_ratio (project) | at most 1 | 0.56893 | 0.84245 | fast iload=0 | E |
+| rz_gm2 (project) | at least 1 | 4.7976 | 6.5579 | fast iload=0 | E |
 | rppd_noise (project) | 0.95 to 1.05 | 1 | 1.0001 | slow | S |
 | startup_late_vref_overshoot (project) | at most 5 | 0 | 0 | all 6 equal | E |
-| bias_run_current (project) | 8 to 28 uA | 11.725 uA | 23.468 uA | slow | E |
-| dip_overshoot (project) | at most 5 % | 0 % | 7.384 % | slow iload=0 vdip=1.8 | E |
-| dip_recovery (project) | at most 60 us | 0 us | 29.337 us | slow iload=0.005 vdip=0 | E |
-| dip_restart (project) | at most 150 mV | 0.022 mV | 123.89 mV | slow iload=0.005 vdip=1.2 | E |
-| pg_dip (project) | at most 5 us | 0.44123 us | 1.1948 us | slow iload=0 vdip=0 | E |
-| startup_monotonic (project) | at most 50 mV | 0.53296 mV | 30.373 mV | slow iload=0 | E |
-| pg_startup (project) | at most 0.4 V | 0.0039391 V | 0.0068381 V | slow iload=0.005 tvref=0 | E |
-| hold_margin (project) | at least 50 mV | 164.38 mV | 188.91 mV | slow temp=-40 | E |
-| vref_in_load (project) | at most 1 mV | 0.076728 mV | 0.22543 mV | fast vref_on=1 | E |
-| no_vref (project) | at most 50 mV | 16.842 mV | 25.902 mV | fast vref_on=0 | E |
-| no_vref_pg (project) | at most 0.4 V | 0.0042219 V | 0.0066409 V | slow vref_on=0 | E |
-| pg_rise (project) | 89 to 95 % | 91.178 % | 93.441 % | fast sink=0, mean + 3 sigma of 40 samples | E |
-| pg_fall (project) | at least 85 % | 88.342 % | 90.602 % | fast sink=0, mean - 3 sigma of 40 samples | E |
-| pg_hysteresis (project) | 1 to 5 % | 1.7771 % | 3.8928 % | slow sink=0, mean - 3 sigma of 40 samples | E |
+| bias_run_current (project) | 8 to 28 uA | 12.678 uA | 25.663 uA | fast | E |
+| dip_overshoot (project) | at most 5 % | 0 % | 6.3009 % | fast iload=0 vdip=1.8 | E |
+| dip_recovery (project) | at most 60 us | 0 us | 27.895 us | slow iload=0 vdip=0 | E |
+| dip_restart (project) | at most 150 mV | 0.07 mV | 91.387 mV | fast iload=0.005 vdip=1.2 | E |
+| track_level (project) | at most 150 mV | 69.096 mV | 85.222 mV | fast iload=0 vdip=1.2 | E |
+| pg_dip (project) | at most 5 us | 0.402 us | 1.2291 us | slow iload=0 vdip=0 | E |
+| startup_monotonic (project) | at most 50 mV | 0.55197 mV | 39.306 mV | slow iload=0 | E |
+| pg_startup (project) | at most 0.4 V | 0.0037895 V | 0.0066158 V | slow iload=0.005 tvref=0 | E |
+| hold_margin (project) | at least 50 mV | 165.63 mV | 190.14 mV | slow temp=-40 | E |
+| vref_in_load (project) | at most 1 mV | 0.070404 mV | 0.21672 mV | fast vref_on=1 | E |
+| no_vref (project) | at most 50 mV | 16.283 mV | 25.519 mV | fast vref_on=0 | E |
+| no_vref_pg (project) | at most 0.4 V | 0.0038317 V | 0.005994 V | slow vref_on=0 | E |
+| pg_vref_loss (project) | at most 1 us | 0.33155 us | 0.34975 us | fast vref_on=1 | E |
+| vref_loss_vout (project) | at most 1 mV | 0 mV | 0.001 mV | tt vref_on=1 | E |
+| vref_return_overshoot (project) | at most 5 % | 0 % | 0 % | all 3 equal | E |
+| pg_rise (project) | 89 to 95 % | 91.829 % | 93.653 % | fast sink=0, mean + 3 sigma of 40 samples | E |
+| pg_fall (project) | at least 85 % | 88.701 % | 90.191 % | fast sink=0, mean - 3 sigma of 40 samples | E |
+| pg_hysteresis (project) | 1 to 5 % | 2.3631 % | 4.2249 % | fast sink=0, mean + 3 sigma of 40 samples | E |
 | pg_low (project) | at most 0.4 V | 0.097153 V | 0.10817 V | slow sink=1 | E |
 | pg_load_step (project) | at least 1.6 V | 1.7999 V | 1.7999 V | fast | E |
 | op_direct (project) | 1.764 to 1.836 V | not measured |  |  | E |
+| line_step_up (project) | at most 90 mV | 54.65 mV | 76.013 mV | slow iload=0 | E |
+| line_step_down (project) | at most 90 mV | 56.899 mV | 86.455 mV | slow iload=0 | E |
+| line_step_recovery (project) | at most 10 us | 1.352 us | 1.5807 us | slow iload=0 | E |
+| psrr_feedforward (project) | at least 30 dB | 38.431 dB | 58.954 dB | slow iload=0 vdd=2.5 | E |
+| dip_fast_return (project) | at most 5 % | 0 % | 23.503 % | tt iload=0 tret=1e-06 vdip=1.8 | E |
 | divider_ratio_error (project) | -0.5 to 0.5 % | -0.21124 % | 0.21314 % | tt, mean + 3 sigma of 40 samples | S |
-| loop_dc_gain (project) | at least 60 dB | 67.054 dB | 81.273 dB | slow iload=0.005 | E |
-| line_regulation (project) | at most 5 mV | 0.13085 mV | 0.18573 mV | fast | E |
-| load_regulation (project) | at most 5 mV | 1.9619 mV | 2.5079 mV | fast | E |
-| vout_temperature (project) | 1.764 to 1.836 V | 1.8002 V | 1.8006 V | tt temp=85 | E |
+| loop_dc_gain (project) | at least 60 dB | 65.268 dB | 79.031 dB | slow iload=0.005 | E |
+| line_regulation (project) | at most 5 mV | 0.98761 mV | 1.1988 mV | slow | E |
+| load_regulation (project) | at most 5 mV | 2.5006 mV | 3.2325 mV | fast | E |
+| vout_temperature (project) | 1.764 to 1.836 V | 1.8014 V | 1.8018 V | tt temp=85 | E |
 | latchup_violations (project) | at most 0 | 0 | 0 | all 3 equal | L |
-| latchup_regions (project) | at least 1 | 40 | 40 | all 3 equal | L |
+| latchup_regions (project) | at least 1 | 56 | 56 | all 3 equal | L |
 | latchup_distance (project) | at most 20 um | 6.85 um | 6.85 um | all 3 equal | L |
 | wide_metal_spacing (project) | at most 0 | 0 | 0 | all 3 equal | L |
-| model_dropout (project) | at most 300 mV | 84.868 mV | 106.94 mV | slow temp=85 | M |
-| model_undershoot_ratio (project) | 0.8 to 1.2 | 0.9424 | 0.9746 | fast | M |
-| model_settle_ratio (project) | 0.8 to 1.2 | 0.8319 | 0.8532 | fast | M |
-| core_gm1 (project) | 80 to 160 uS | 94.785 uS | 125.78 uS | slow | E |
-| core_offset (project) | -8 to 8 mV | -3.1001 mV | 1.464 mV | slow, mean - 3 sigma of 40 samples | E |
+| model_dropout (project) | at most 300 mV | 85.337 mV | 107.26 mV | slow temp=85 | M |
+| model_undershoot_ratio (project) | 0.8 to 1.2 | 0.9017 | 0.9103 | slow | M |
+| model_settle_ratio (project) | 0.8 to 1.2 | 0.8279 | 0.8722 | fast | M |
+| core_gm1 (project) | 80 to 160 uS | 94.783 uS | 125.78 uS | slow | E |
+| core_offset (project) | -8 to 8 mV | -3.8475 mV | 3.4342 mV | slow, mean - 3 sigma of 40 samples | E |
 
 The worst figure of a row is the one closest to its limit or furthest past it. Source E means the core (bias, hold, error amplifier, Cc with Rz, reference filter, power-good) extracted from its layout, S the schematic, M the model and L the drawn geometry. The tags are those of the rows themselves. Every bench ran with the netlists that its configuration sets, so ldo_core was extracted wherever a bench holds it, and ldo_cout, ldo_divider and ldo_pass were schematics.
 
 Mismatch rows use 40 fixed-seed samples. For a row with statistic 3sigma, signoff records two values at each corner, the mean - 3 sigma and the mean + 3 sigma of its samples (sigma with n - 1), so its least and greatest figures are such bounds and never single samples. A mismatch row without a statistic records every sample.
 
-Rows that missed their limit in this run: dip_overshoot.
+Rows that missed their limit in this run: dip_overshoot and dip_fast_return.
 
 Rows that gave no value in this run, which signoff judges as errors: op_direct.
 
@@ -118,7 +127,7 @@ The drawn core has its own configuration, signoff/ldo_core.toml, whose rows core
 | LVS against build/spice/ldo_core.spice | match | match | drawn core |
 | area | 0.072 mm² with the feed-forward and slew enhancement | 71,556 um² | drawn core |
 
-Six slips are planted in copies of the project, and each is caught for its own reason in this revision's sign-off run: cc_to_vss (Cc's output plate on the vss rail in the layout script) takes the phase margin to 10.2 degrees at the fast corner, startup_cut (the start-up device's drain off pbias) leaves the ramped core dead at the slow corner (start_ratio 4.5e-5), pass_tenth (the pass array at a tenth of its fingers in its schematic) takes the model's dropout to 695.6 and 790.1 mV at the slow corner, pair_cross (one FB half of the common-centroid pair on vref) fails the LVS of ldo_core, track_cut (the tracker's output mirror cut off from its pull-down, in the schematic and the layout script alike) leaves the filtered reference up to 507 mV above FB where VIN comes back (dip_restart), and pg_cross (the PG comparator's inputs crossed the same way) makes PG high at low VOUT, so its hysteresis reads -7.9 to -10.1% (pg_hysteresis). track_cut is judged by dip_restart rather than dip_overshoot, which already misses its dip to 1.8 V without the slip, and pg_cross by pg_hysteresis rather than pg_rise, whose bound at the ramp's start is the same in every sample, which signoff reports as an error rather than a miss.
+Seven slips are planted in copies of the project, and each is caught for its own reason in this revision's sign-off run: cc_to_vss (Cc's output plate on C_ff's grounded plate in the layout script) takes the phase margin to 9.3 degrees at the fast corner, startup_cut (the start-up device's drain off pbias) leaves the ramped core dead at the slow corner (start_ratio 0.10), pass_tenth (the pass array at a tenth of its fingers in its schematic) takes the model's dropout to 697.2 and 791.2 mV at the slow corner, pair_cross (one FB half of the common-centroid pair on vref) fails the LVS of ldo_core, track_cut (the tracker's output mirror cut off from its pull-down, in the schematic and the layout script alike) leaves the filtered reference 400 mV above FB where VIN comes back from a dip to 1.2 V (track_level), pg_cross (the PG comparator's inputs crossed the same way) releases PG with VOUT held at 1.5 V (pg_low reads 1.8 V), and ff_plate (C_ff's lower plate on vin instead of vss, in the schematic and the layout script alike) takes PSRR at 100 kHz down to 21.3 to 25.1 dB (psrr_feedforward). A fault reruns its row at every corner, so each is judged by a short row: track_cut by track_level on one dip rather than dip_restart on 24, and pg_cross by pg_low rather than the 40-sample PG thresholds.
 
 The bench load is an hv NMOS sink mirrored 1:50 from a bench current, never an ideal sink, because an ideal sink would pull VOUT far below ground while VIN is low. Its output sits at VOUT while its input sits near 0.8 V, so at the 5 mA setting it sinks about 5.17 mA, and the 5 mA rows are run slightly above their load.
 
@@ -134,7 +143,7 @@ make tables       # datasheet tables and the results table above, from the last 
 make plots        # datasheet curves and the layout picture into doc/plots
 ```
 
-`make netlist` only netlists the xschem cells into build/spice, and writes build/spice/ldo_core.spice (the core's level with its six leaves) for LVS. `make` also draws the layout, because its benches simulate the extracted core. `make model` builds the real-number model in Icarus and Verilator under build/model, and the model bench builds its own copies in its run folder. `make check` is what CI runs (.ci/run). Set `JOBS` to limit the parallel simulations.
+`make netlist` only netlists the xschem cells into build/spice, and writes build/spice/ldo_core.spice (the core's level with its six leaves) for LVS. `make` also draws the layout, because its benches simulate the extracted core. `make model` builds the real-number model in Icarus and Verilator under build/model, and the model bench builds its own copies in its run folder. `make check` is what CI runs (.ci/run). It runs the tests side by side, then both configurations side by side, and prints the time that each part took. Set `JOBS` to limit the parallel simulations.
 
 The tools are taken from the machine:
 
