@@ -1,9 +1,9 @@
 dawn-rail datasheet
 ===================
 
-dawn-rail is a capless 1.8 V low-dropout regulator for the analog and I/O rail of a power-management chip, on IHP SG13G2 with sg13_hv devices. It takes VIN from 2.2 to 3.6 V and a 1.2 V reference, and delivers 0 to 5 mA into 100 pF of on-chip cap_cmim. Dropout at 5 mA is 106.6 mV in the worst case (slow corner, 85 C, extracted core, from the sign-off run of this revision named below) against the 300 mV that the specification allows. There is no trim and no logic, so every figure below is untrimmed.
+dawn-rail is a capless 1.8 V low-dropout regulator for the analog and I/O rail of a power-management chip, on IHP SG13G2 with sg13_hv devices. It takes VIN from 2.2 to 3.6 V and a 1.2 V reference, and delivers 0 to 5 mA into 100 pF of on-chip cap_cmim. Dropout at 5 mA is 106.9 mV in the worst case (slow corner, 85 C, extracted core, from the sign-off run of this revision named below) against the 300 mV that the specification allows. There is no trim and no logic, so every figure below is untrimmed.
 
-The loop has two stages. The error amplifier (an hv NMOS pair with a PMOS mirror load and an NMOS tail) drives the gate of a PMOS common-source pass device, and a Miller capacitor Cc in series with an rppd nulling resistor Rz runs from that gate to VOUT. An rppd divider with R1:R2 = 1:2 closes the loop, and its bleed of about 106 uA (divider bench, schematic, tt) sets gm2 at no load. A beta-multiplier reference with a start-up branch biases the amplifier, and an RC filter on the reference input gives a soft start that settles in 25 to 35 us (row startup_settle, extracted core). Hold, high by default, keeps the pass device off, C_f empty and VOUT discharged until the bias runs and VREF is present, so VOUT cannot overshoot when VREF is already up as VIN rises. A power-good output reports VOUT above about 92% of 1.8 V. A ripple feed-forward and slew enhancement in the error amplifier keep VOUT within 90 mV through 1 us line steps, and lift PSRR at 100 kHz above 38 dB.
+The loop has two stages. The error amplifier (an hv NMOS pair with a PMOS mirror load and an NMOS tail) drives the gate of a PMOS common-source pass device, and a Miller capacitor Cc in series with an rppd nulling resistor Rz runs from that gate to VOUT. An rppd divider with R1:R2 = 1:2 closes the loop, and its bleed of about 106 uA (divider bench, schematic, tt) sets gm2 at no load. A beta-multiplier reference with a start-up branch biases the amplifier, and an RC filter on the reference input gives a soft start that settles in 27 to 38 us (row startup_settle, extracted core). Hold, high by default, keeps the pass device off, C_f empty and VOUT discharged until the bias runs and VREF is present, so VOUT cannot overshoot when VREF is already up as VIN rises. A power-good output reports VOUT above about 92% of 1.8 V. A ripple feed-forward and slew enhancement in the error amplifier keep VOUT within 90 mV through 1 us line steps, and lift PSRR at 100 kHz above 38 dB.
 
 Pins
 ----
@@ -69,7 +69,7 @@ Three small blocks in the core keep VOUT sane outside regulation.
 
 Hold (ldo_hold) is high by default. Three single cmim units set hold, its complement and the release node by capacitive division before any device conducts, and the inverters' device ratios keep them there, so hold follows VIN from the first hundreds of millivolts without any bias. While hold is high, a 40/0.4 um PMOS pulls the pass gate to VIN, a 200/0.45 um NMOS discharges VOUT, a shunt switch empties C_f while a series switch disconnects R_f from vref_in, and PG is pulled low. Hold falls only when the running bias (start low, its mirrors conducting) and a VREF-present comparator release it together. That comparator is an NMOS with its gate on vref_in against a bias current, so it trips at about 0.75 to 0.86 V of vref_in (design runs, schematic) on a threshold that does not come from VREF. Hold has no VIN threshold of its own, and on the dropout sweep it stays low down to the sweep's end at 1.7 V (row hold_margin), so the dropout row keeps measuring the pass device.
 
-The series switch is an hv PMOS whose well sits on vref_in, so vref_in draws no DC current in any state, including VIN below VREF (row vref_in_load, at most 0.23 mV of error against the 1 mV allowed).
+The series switch is an hv PMOS whose well sits on vref_in, so vref_in draws no DC current in any state, including VIN below VREF (row vref_in_load, at most 0.22 mV of error against the 1 mV allowed).
 
 The soft start is the RC filter on the reference (R_f of sixteen 60 um rppd segments and C_f of nine cmim units), with a tracking comparator in ldo_reffilt. While the loop is saturated in dropout, FB falls below the filtered reference, and once it is 54 to 79 mV below (design runs, schematic, over the corners), the comparator pulls C_f down to that distance above FB. A 0.5/2 um NMOS on the pass gate against 0.25 uA from pbias switches the comparator's tail, so it runs only while the gate sits at its floor (the detector trips at 0.63 to 0.75 V of gate over floors of 0.41 to 0.54 V, design runs, schematic), and a fast line step in regulation never moves C_f. When VIN returns, the first stage is nearly balanced, and the reference climbs from VOUT's own level through R_f and C_f. A dip that stops the bias raises hold instead, and the return is then a start from zero. Note that a start from zero is soft only from about 1 V of VOUT up: below that the pair's inputs sit under its common-mode range, so VOUT first rises within about a microsecond to near 1 V and then follows the filter, as the start-up plot shows. The dip bench runs VIN from 3.3 V down to 0, 0.8, 1.2, 1.6, 1.8 and 2.0 V in 5 us, holds 20 us and returns in 10 us, at 0 and 5 mA. Row dip_restart holds the filtered reference within 150 mV of FB where VIN turns back up from a dip that leaves it at 1.2 V or above, and it reads at most 91.4 mV (dip bench, extracted core, every corner), where a reference left at 1.2 V would sit 135 to 500 mV above. Every dip meets its 5% overshoot limit except the dip to 1.8 V at no load (6.3% at the fast corner, 7.4% before the feed-forward): there VOUT sits only a few mV low, the tracking cannot see it, and the first stage winds the gate down to its floor. The design notes record four attempts at it, and the row stays on the pending list.
 
@@ -89,7 +89,7 @@ Slew enhancement helps the first stage when it is far from balance, in both dire
 
 The line bench steps VIN from 2.5 to 3.6 V and back with 1 us edges, 40 us apart. On the extracted core VOUT moves by at most 76.0 mV on the rise and 86.5 mV on the fall (slow corner, no load), against 90 mV, and it is back within 1% 1.6 us after the edge at worst (rows line_step_up, line_step_down and line_step_recovery). PSRR at 100 kHz is at least 38.4 dB at VIN 2.5 and 3.6 V, 0 and 5 mA (row psrr_feedforward), and the load step's undershoot is at most 80.8 mV, with PG high throughout.
 
-One large-signal case is still open. When VIN comes back from a dip in 1 us instead of 10 us, VOUT overshoots by up to 23.5% after the dip to 1.8 V at no load (tt), and by about 19% after the dip to 1.6 V, against 5% (row dip_fast_return). The dip to 1.2 V and every dip at 5 mA except the 1.8 V one (about 14%) are met. The gate has to rise by about 0.5 V within a few hundred ns of VIN turning up, and the slew enhancement, which senses the mirror's current, acts only 100 to 150 ns after FB passes the reference. The design notes record three attempts, and the row stays on the pending list with its figure.
+One large-signal case is still open. When VIN comes back from a dip in 1 us instead of 10 us, VOUT overshoots by up to 23.5% after the dip to 1.8 V at no load (tt), and by 19.6 to 21.8% after the dip to 1.6 V, against 5% (row dip_fast_return). The dip to 1.2 V and every dip at 5 mA except the 1.8 V one (12.9 to 14.9%) are met. The gate has to rise by about 0.5 V within a few hundred ns of VIN turning up, and the slew enhancement, which senses the mirror's current, acts only 100 to 150 ns after FB passes the reference. The design notes record three attempts, and the row stays on the pending list with its figure.
 
 .. image:: plots/line_step.png
    :alt: VOUT for VIN steps from 2.5 to 3.6 V and back with 1 us edges at the three corners, no load
@@ -110,7 +110,7 @@ VOUT is 1.5 times the voltage at which the first stage nulls its output current,
 
 .. include:: tables/budget.rst
 
-The offset and the divider ratio dominate, at about 5 and 4 mV of VOUT. Note that the loop-gain term overlaps with the line and load terms, since both come from the same finite gain, so the linear sum counts part of it twice. The 40-sample regulation runs land between the root-sum-square and the linear sum, and the worst of them (9.3 mV above 1.8 V at the fast corner) uses about a quarter of the ±36 mV that the specification allows.
+The offset, the divider ratio and the load dominate, at about 6, 4 and 3 mV of VOUT. Note that the loop-gain term overlaps with the line and load terms, since both come from the same finite gain, so the linear sum counts part of it twice. The 40-sample regulation runs land between the root-sum-square and the linear sum, and the worst of them (13.3 mV above 1.8 V at the fast corner) uses about a third of the ±36 mV that the specification allows. The feed-forward's 1.2 uA copy into the gate and its return sinks raised VOUT by about 1 mV and made it move a little with VIN and the load, which is why the line and load terms grew in this revision.
 
 Area
 ----
@@ -149,7 +149,7 @@ Its parameters come from block runs at the same corner inside the model bench (s
 
 .. include:: tables/model.rst
 
-The model bench (``python3 scripts/model_bench.py``, bench model of signoff/dawn_rail.toml) runs the model in both simulators and the regulator on transistors over VIN 2.5 to 3.6 V in 0.1 V steps at 0, 2.5 and 5 mA. Each model point is read at the end of a 30 us hold, after a check that it moved less than 0.05 mV over the last 5 us. The model's settled VOUT stays within 0.068 mV of the transistors at every corner (rows model_icarus and model_verilator), and the two simulators agree to the last printed digit. The model's own dropout at 5 mA, found as the dropout bench finds it on a VIN ramp from 3.3 to 1.7 V, is 84.9 mV at -40 C and 106.9 mV at 85 C at the slow corner, against 82.4 and 106.6 mV on the transistors.
+The model bench (``python3 scripts/model_bench.py``, bench model of signoff/dawn_rail.toml) runs the model in both simulators and the regulator on transistors over VIN 2.5 to 3.6 V in 0.1 V steps at 0, 2.5 and 5 mA. Each model point is read at the end of a 30 us hold, after a check that it moved less than 0.05 mV over the last 5 us. The model's settled VOUT stays within 0.18 mV of the transistors at every corner (rows model_icarus and model_verilator), and the two simulators agree to the last printed digit. The model's own dropout at 5 mA, found as the dropout bench finds it on a VIN ramp from 3.3 to 1.7 V, is 85.3 mV at -40 C and 107.3 mV at 85 C at the slow corner, against 82.6 and 106.9 mV on the transistors.
 
 The same bench runs the 0.1 to 5 mA load step and the 10 us VIN ramp on the transistors, and replays their VIN and load current into the model. The model's undershoot is 0.90 to 0.91 times that of the transistors, and its settling time after the ramp 0.83 to 0.87 times. Both ratios are held between 0.8 and 1.2 by project rows, since the long records below rest on them. The feed-forward branch sits outside the loop, so the crossover that the model's first stage reproduces did not move with it, and the model keeps its single gate node. Its block run for the bias turn-on holds FB at VREF, as the loop does on a start-up, because with FB at zero the dropout tracking now holds C_f down for the whole ramp.
 
