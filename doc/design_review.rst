@@ -120,12 +120,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - R21
      - VIN 3.6 to 2.5 V in 1 us, slow corner, no load. Cc needs about 8 uA out of the gate, but a C_ff on the mirror node can only lower the mirror's 4 to 5 uA, so the mirror cuts off, d1 is left high, and for about 0.5 us nothing pulls the gate up while the reference side still pulls it down. The falling step stays near -500 mV.
      - high
-     - C_ff sits on a diode branch of its own with a pull side, so the branch conducts in both directions, and its current is copied nine times into the gate. The slew enhancement adds matched sinks on d1 and on the gate while the mirror runs below a third of its current, and a tail boost above 1.3 times, with pA at balance. The falling step reads 66 to 74 mV on the schematic core.
+     - C_ff sits on a diode branch of its own with a pull side, so the branch conducts in both directions, and its current is copied nine times into the gate. The slew enhancement adds matched sinks on d1 and on the gate while the mirror runs below a third of its current, and a tail boost above 1.3 times, with pA at balance. The falling step reads 57 to 86 mV on the extracted core.
      - Rows line_step_down and line_step_recovery at every corner, 0 and 5 mA.
    * - R22
      - Every corner. The mirror carries the pair's current and its gm/Id stays below about 30 /V, so a C_ff equal to Cc on d1 puts a doublet at most about twice the crossover, and the crossover falls to 0.75 to 1.08 MHz, which slows the load step.
      - medium
-     - The separate branch keeps the doublet out of the loop: one Cc unit copied nine times, with its diode in weak inversion. The crossover stays at 1.1 to 1.9 MHz and the phase margin at 66 degrees or more on the schematic core, against the 55 degrees budgeted.
+     - The separate branch keeps the doublet out of the loop: one Cc unit copied nine times, with its diode in weak inversion. The crossover stays at 1.1 to 1.9 MHz and the phase margin at 64.7 degrees or more on the extracted core, against the 55 degrees budgeted, and the load step's undershoot at 80.8 mV or less against the 150 mV budgeted.
      - Rows phase_margin, load_undershoot and pg_load_step at every corner, and the crossings table.
    * - R23
      - A 1.8 V dip with a 1 us return, tt, no load. A design that meets it also meets the deeper dips with the reference left at 1.2 V, so dip_overshoot cannot catch track_cut once returns are fast.
@@ -135,10 +135,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - R24
      - Load step and line step, every corner. With C_ff on the mirror node the model's first stage would drive the gate directly while the transistors' crossover halves, so the model's undershoot would read about half the transistors'.
      - medium
-     - The feed-forward is not on the mirror node, so the crossover is unchanged and the model keeps its first stage. Its rows were rerun on the new amplifier, and the model's undershoot reads 0.91 to 0.94 of the transistors' and its settling 0.84 to 0.86 (schematic core). The model does not carry the feed-forward branch or the slew enhancement yet, so it does not follow a fast line step.
+     - The feed-forward is not on the mirror node, so the crossover is unchanged and the model keeps its first stage. Its rows were rerun on the new amplifier, and the model's undershoot reads 0.90 to 0.91 of the transistors' and its settling 0.83 to 0.87 (extracted core). The model does not carry the feed-forward branch or the slew enhancement yet, so it does not follow a fast line step.
      - Rows model_undershoot_ratio and model_settle_ratio at every corner.
    * - R25
      - Area. A core of 0.08 mm² and a 0.067 mm² output capacitor leave almost nothing of a 0.15 mm² macro for the pass device, the divider, the enable cell and the wiring.
      - medium
-     - C_ff is one Cc unit instead of nine. C_f is halved to nine 27.1 um units with R_f doubled to sixteen segments, which keeps the filter's time constant and halves the current drawn from vref_in, and the resistor and MOS rows move down into the room that C_f freed. The core is held at 0.072 mm².
+     - C_ff is one Cc unit instead of nine. C_f is halved to nine 27.1 um units with R_f doubled to sixteen segments, which keeps the filter's time constant and halves the current drawn from vref_in, and the resistor and MOS rows move down into the room that C_f freed. The core is 71,556 um², inside the 0.072 mm² held for it.
      - The area table, from the drawn GDS.

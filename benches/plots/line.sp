@@ -26,9 +26,9 @@ let step = max(step_up, step_down)
 echo "line_step_mv = $&step"
 
 * waveforms on a 10 ns grid
-linearize vin vout
+linearize vout vin
 set wr_singlescale
 set wr_vecnames
-wrdata line.txt vin vout
+wrdata line.txt vout vin
 .endc
 .end
