@@ -242,3 +242,8 @@ The landing of hold and power-good took 28.6 minutes in CI on 8 cores. Most of i
 * The faults that reran long rows are judged by short ones (track_cut by track_level on one dip, pg_cross by pg_low), the model bench runs its block runs, transistor runs and both simulators side by side, and make check runs the tests side by side and the two configurations side by side.
 
 A regulation bench that ran VIN up at no load, the load up at 3.6 V and VIN down at 5 mA in one DC sweep of a control voltage, so that each run needed one operating point instead of two, was tried and dropped: in the sign-off run one tt mismatch sample lost its operating point (the transient fallback stopped on too small a step) and the bench was not faster at the slow corner.
+
+Loop and PSRR at the corner crossings
+-------------------------------------
+
+The loop and PSRR benches were run once at the four crossings of signoff/crossings/crossings.toml on this revision's extracted core (`signoff sim signoff/crossings/crossings.toml loop psrr` at ss_bcs, ff_wcs, ff_hot_lowvin and ss_cold_highvin). Every row held: the phase margin read 65.5 to 94.6 degrees (lowest at ff_hot_lowvin, no load), above the 55 degrees budgeted for the feed-forward, PSRR at 100 kHz 38.4 to 59.0 dB (psrr_feedforward and psrr_100k), PSRR at DC 54.3 to 71.7 dB, gm_ratio at most 0.83, rz_gm2 at least 4.8 and the DC loop gain at least 62.7 dB. The PSRR benches set VIN themselves, so at a crossing that shares its process, temperature and passives with a locked corner they read the same figures. The full `make crossings` run, which reruns the whole specification at the seven corners and every bench at each crossing, was started and stopped after about 17 minutes for lack of time, so doc/crossings.rst still holds the table of the hold and power-good revision and does not cover the line-transient rows.
