@@ -39,6 +39,16 @@ check() {
   done
 }
 
+# refuse CASE FIGURES ERROR: CASE prints no figure matching FIGURES, and a line starting with ERROR
+refuse() {
+  run "$1"
+  if grep -Eq "^($2) = " <<<"$output"; then
+    echo "$case: a figure was printed where it must not be"
+    failed=1
+  fi
+  grep -q "^$3" <<<"$output" || { echo "$case: no error line"; failed=1; }
+}
+
 # line steps
 check line/known line_up_mv 70 1 line_down_mv 50 1 \
   line_recovery_up_us 3.6 0.1 line_recovery_down_us 8.2 0.1 line_recovery_us 8.2 0.1
@@ -46,23 +56,13 @@ check line/swapped line_up_mv 30 1 line_down_mv 80 1 \
   line_recovery_up_us 6.8 0.1 line_recovery_down_us 3.3 0.1 line_recovery_us 6.8 0.1
 
 # a run that stops early prints an error and no figure
-run line/short
-if grep -Eq '^line_[a-z_]+ = ' <<<"$output"; then
-  echo "short: a figure was printed for a run that stopped at 50 us"
-  failed=1
-fi
-grep -q '^Error: the run stopped' <<<"$output" || { echo "short: no error line"; failed=1; }
+refuse line/short 'line_[a-z_]+' 'Error: the run stopped'
 
 # VREF lost and back
 check vref_loss/known pg_vref_loss_us 0.264 0.02 vref_loss_vout_rise_mv 3 0.1 vref_return_overshoot_pct 3 0.05
 check vref_loss/late pg_vref_loss_us 2.064 0.02 vref_loss_vout_rise_mv 0 0.1 vref_return_overshoot_pct 0 0.05
 
 # a PG that never falls prints an error and no delay
-run vref_loss/stuck
-if grep -Eq '^pg_vref_loss_us = ' <<<"$output"; then
-  echo "vref_loss/stuck: a delay was printed for a PG that never fell"
-  failed=1
-fi
-grep -q '^Error: PG never fell' <<<"$output" || { echo "vref_loss/stuck: no error line"; failed=1; }
+refuse vref_loss/stuck 'pg_vref_loss_us' 'Error: PG never fell'
 
 exit "$failed"
