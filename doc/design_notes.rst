@@ -249,3 +249,13 @@ Loop and PSRR at the corner crossings
 -------------------------------------
 
 The loop and PSRR benches were run once at the four crossings of signoff/crossings/crossings.toml on this revision's extracted core (`signoff sim signoff/crossings/crossings.toml loop psrr` at ss_bcs, ff_wcs, ff_hot_lowvin and ss_cold_highvin). Every row held: the phase margin read 65.5 to 94.6 degrees (lowest at ff_hot_lowvin, no load), above the 55 degrees budgeted for the feed-forward, PSRR at 100 kHz 38.4 to 59.0 dB (psrr_feedforward and psrr_100k), PSRR at DC 54.3 to 71.7 dB, gm_ratio at most 0.83, rz_gm2 at least 4.8 and the DC loop gain at least 62.7 dB. The PSRR benches set VIN themselves, so at a crossing that shares its process, temperature and passives with a locked corner they read the same figures. The full `make crossings` run, which reruns the whole specification at the seven corners and every bench at each crossing, was started and stopped after about 17 minutes for lack of time, so doc/crossings.rst still holds the table of the hold and power-good revision and does not cover the line-transient rows.
+
+bias_start with the slew enhancement
+------------------------------------
+
+The first sign-off run with the new amplifier read bias_run_current of 47.2 uA at the fast corner, against its 8 to 28 uA window. The bench held fb 200 mV above VREF so that the whole tail ran through the mirror's diode side, and that is exactly where the slew enhancement's tail boost turns on. With fb on VREF and the gates held by a source at the pass device's light-load level, the ramped copy read 1.72 times the forced one at the slow corner with the 10 us ramp, because its reference filter was still recharging when the currents were taken (at 2.9 to 3 times the ramp time) and its pair was off balance. The currents are now taken 80 to 90 us after the ramp. A stiff gate source also fought hold's gate pull-up in a held-off core, so that with the startup_cut slip the dead copy drew 3.4 mA and the fault was caught for the wrong reason. The gates now rest at that level through 1 MOhm. The rows then read start_ratio 1.000 to 1.0003 and bias_run_current 12.6 to 25.5 uA, and startup_cut leaves the ramped copy at 1.4 to 1.6 uA at the slow corner (start_ratio 0.10 to 0.13), all on the extracted core.
+
+The model's bias turn-on with the dropout tracking
+--------------------------------------------------
+
+In the same run the model bench stopped at the fast corner with "the filtered reference never rose through 0.6 V". Its block run for the bias turn-on held fb at 0 V, so the gate sat at its floor, the floor detector enabled the tracker, and the tracker held C_f near FB for the whole ramp. The block run now holds fb at VREF, as the loop does on a start-up, and the fast corner reads a turn-on of 0.90 V with settling 0.83 times that of the transistors (model bench, extracted core).
