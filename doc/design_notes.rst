@@ -241,7 +241,7 @@ The landing of hold and power-good took 28.6 minutes in CI on 8 cores. Most of i
 * The dip and line benches run with a 50 ns step limit instead of 20 ns, which moved the dip figures by under 0.1% of VOUT and halved their time. The PG threshold ramp runs at 2.5 instead of 1 mV/us, which moves the rising threshold by about 0.3% and the falling one by 0.1%.
 * The faults that reran long rows are judged by short ones (track_cut by track_level on one dip, pg_cross by pg_low), the model bench runs its block runs, transistor runs and both simulators side by side, and make check runs the tests side by side and the two configurations side by side.
 
-With these, `.ci/run` in a fresh clone with an empty HOME took 20 min 41 s on 8 cores: `make` 45 s, the tests 33 s, and the two configurations side by side 19 min 23 s (dawn_rail 1163 s, ldo_core 233 s). That is still 41 s over the 20-minute aim. The spec stage of dawn_rail is CPU-bound, and most of what is left is the slow corner's transient fallback in the regulation, lowvin and PG runs, and the model bench, whose runs start late in signoff's order.
+With these, `.ci/run` in a fresh clone with an empty HOME took 20 min 41 s on 8 cores: `make` 45 s, the tests 33 s, and the two configurations side by side 19 min 23 s (dawn_rail 1163 s, ldo_core 233 s). That was 41 s over the 20-minute aim. The final fresh-clone run, after the last test change, took 18 min 25 s: `make` 42 s, the tests 30 s, dawn_rail 1033 s and ldo_core 209 s side by side. The spec stage of dawn_rail is CPU-bound, and most of what is left is the slow corner's transient fallback in the regulation, lowvin and PG runs, and the model bench, whose runs start late in signoff's order.
 
 A regulation bench that ran VIN up at no load, the load up at 3.6 V and VIN down at 5 mA in one DC sweep of a control voltage, so that each run needed one operating point instead of two, was tried and dropped: in the sign-off run one tt mismatch sample lost its operating point (the transient fallback stopped on too small a step) and the bench was not faster at the slow corner.
 
