@@ -19,10 +19,10 @@ Pins
      - input supply, 2.2 to 3.6 V
    * - vref
      - analog input
-     - 1.2 V reference. The benches feed it through 10 kOhm, and the on-chip filter draws no DC current.
+     - 1.2 V reference. The benches feed it through 10 kOhm, and the on-chip filter draws no DC current under hold or in regulation.
    * - vout
      - analog output
-     - regulated 1.8 V, 0 to 5 mA. The 100 pF output capacitor is on chip, and no external capacitor is needed.
+     - regulated 1.8 V, 0 to 5 mA. The 100 pF output capacitor is on chip, and no external capacitor is needed. The phase margin is specified with the 100 pF on chip as the only capacitance on vout, and capacitance added there lowers it.
    * - pg
      - open-drain output
      - power-good, released (high through the next stage's pull-up) once VOUT passes about 92% of 1.8 V, and pulled low again below about 89.5%. It is held low from VIN of about 1.2 V up whenever VOUT is low, hold is high or VREF is missing, falls within about 0.35 us when VREF is lost, and sinks 1 mA at no more than 0.11 V. Every bench pulls it up through 100 kOhm to 1.8 V with 10 pF.
@@ -69,14 +69,14 @@ Three small blocks in the core keep VOUT sane outside regulation.
 
 Hold (ldo_hold) is high by default. Three single cmim units set hold, its complement and the release node by capacitive division before any device conducts, and the inverters' device ratios keep them there, so hold follows VIN from the first hundreds of millivolts without any bias. While hold is high, a 40/0.4 um PMOS pulls the pass gate to VIN, a 200/0.45 um NMOS discharges VOUT, a shunt switch empties C_f while a series switch disconnects R_f from vref_in, and PG is pulled low. Hold falls only when the running bias (start low, its mirrors conducting) and a VREF-present comparator release it together. That comparator is an NMOS with its gate on vref_in against a bias current, so it trips at about 0.75 to 0.86 V of vref_in (design runs, schematic) on a threshold that does not come from VREF. Hold has no VIN threshold of its own, and on the dropout sweep it stays low down to the sweep's end at 1.7 V (row hold_margin), so the dropout row keeps measuring the pass device.
 
-The series switch is an hv PMOS whose well sits on vref_in, so vref_in draws no DC current in any state, including VIN below VREF (row vref_in_load, at most 0.22 mV of error against the 1 mV allowed).
+The series switch is an hv PMOS whose well sits on vref_in, so vref_in draws no DC current under hold, and none in regulation (row vref_in_load, at most 0.22 mV of error against the 1 mV allowed). While hold is released and the loop sits in dropout, as in a brown-out below the operating range, the tracking holds C_f below vref_in, and a DC current flows from vref through R_f.
 
 The soft start is the RC filter on the reference (R_f of sixteen 60 um rppd segments and C_f of nine cmim units), with a tracking comparator in ldo_reffilt. While the loop is saturated in dropout, FB falls below the filtered reference, and once it is 54 to 79 mV below (design runs, schematic, over the corners), the comparator pulls C_f down to that distance above FB. A 0.5/2 um NMOS on the pass gate against 0.25 uA from pbias switches the comparator's tail, so it runs only while the gate sits at its floor (the detector trips at 0.63 to 0.75 V of gate over floors of 0.41 to 0.54 V, design runs, schematic), and a fast line step in regulation never moves C_f. When VIN returns, the first stage is nearly balanced, and the reference climbs from VOUT's own level through R_f and C_f. A dip that stops the bias raises hold instead, and the return is then a start from zero. Note that a start from zero is soft only from about 1 V of VOUT up: below that the pair's inputs sit under its common-mode range, so VOUT first rises within about a microsecond to near 1 V and then follows the filter, as the start-up plot shows. The dip bench runs VIN from 3.3 V down to 0, 0.8, 1.2, 1.6, 1.8 and 2.0 V in 5 us, holds 20 us and returns in 10 us, at 0 and 5 mA. Row dip_restart holds the filtered reference within 150 mV of FB where VIN turns back up from a dip that leaves it at 1.2 V or above, and it reads at most 91.4 mV (dip bench, extracted core, every corner), where a reference left at 1.2 V would sit 135 to 500 mV above. Every dip meets its 5% overshoot limit except the dip to 1.8 V at no load (6.3% at the fast corner, 7.4% before the feed-forward): there VOUT sits only a few mV low, the tracking cannot see it, and the first stage winds the gate down to its floor. The design notes record four attempts at it, and the row stays on the pending list.
 
 .. image:: plots/dip.png
    :alt: VOUT, VIN and PG through a VIN dip to 1.6 V for 20 us at the three corners, no load
 
-The power-good comparator (ldo_pg) compares the divider's tap, 11/15 of VOUT, with the unfiltered vref_in, so it does not read good while the soft start still holds FB on a low reference. Cross-coupled PMOS loads give it about 2.5% of 1.8 V of hysteresis. Its output stage drives the gate of the open-drain NMOS from a node that swings between vss and VIN, and a weak always-on pull-up with a capacitor to VIN holds that gate at VIN by default, so PG sinks from VIN of about 1.2 V up, also when the bias is dead. PG falls within about 1.2 us of VOUT crossing its falling threshold in every dip (row pg_dip), and it stays high through the 0.1 to 5 mA load step (row pg_load_step). Because the comparator judges the tap against vref_in, a lost VREF would read as good until hold rises about 6 us later, so a 2/0.5 um NMOS driven by the VREF-present comparator pulls pg low directly. PG falls 0.33 to 0.35 us after vref_in passes 0.85 V (row pg_vref_loss, extracted core), VOUT never rises while VREF is gone (row vref_loss_vout), and the return when VREF comes back is a soft start without overshoot (row vref_return_overshoot).
+The power-good comparator (ldo_pg) compares the divider's tap, 11/15 of VOUT, with the unfiltered vref_in, so it does not read good while the soft start still holds FB on a low reference. Cross-coupled PMOS loads give it about 2.5% of 1.8 V of hysteresis. Its output stage drives the gate of the open-drain NMOS from a node that swings between vss and VIN, and a weak always-on pull-up with a capacitor to VIN holds that gate at VIN by default, so PG sinks from VIN of about 1.2 V up, also when the bias is dead. PG falls within about 1.2 us of VOUT crossing its falling threshold in every dip (row pg_dip), and it stays high through the 0.1 to 5 mA load step with 1 us edges (row pg_load_step). Because the comparator judges the tap against vref_in, a lost VREF would read as good until hold rises about 6 us later, so a 2/0.5 um NMOS driven by the VREF-present comparator pulls pg low directly. PG falls 0.33 to 0.35 us after vref_in passes 0.85 V (row pg_vref_loss, extracted core), VOUT never rises while VREF is gone (row vref_loss_vout), and the return when VREF comes back is a soft start without overshoot (row vref_return_overshoot).
 
 Line transients
 ---------------
@@ -87,7 +87,7 @@ The ripple feed-forward (in ldo_erramp) supplies that current instead. C_ff, one
 
 Slew enhancement helps the first stage when it is far from balance, in both directions. A 1/16 copy of the mirror compared with an nbias reference turns on matched sinks on d1 and on the gate (MKEEP_D1, MKEEP_GATE) and a tail boost once the mirror runs below about a third of its current, so the mirror keeps conducting on a falling VIN. A 1/32 copy turns on a further tail boost above about 1.3 times the mirror's current, with a loop gain of at most 0.75 so that it cannot latch. At balance both draw pA. The feed-forward and slew enhancement together add 1.9 uA at tt (ground current 125.6 uA against 130 uA).
 
-The line bench steps VIN from 2.5 to 3.6 V and back with 1 us edges, 40 us apart. On the extracted core VOUT moves by at most 76.0 mV on the rise and 86.5 mV on the fall (slow corner, no load), against 90 mV, and it is back within 1% 1.6 us after the edge at worst (rows line_step_up, line_step_down and line_step_recovery). PSRR at 100 kHz is at least 38.4 dB at VIN 2.5 and 3.6 V, 0 and 5 mA (row psrr_feedforward), and the load step's undershoot is at most 80.8 mV, with PG high throughout.
+The line bench steps VIN from 2.5 to 3.6 V and back with 1 us edges, 40 us apart. On the extracted core VOUT moves by at most 76.0 mV on the rise and 86.5 mV on the fall (slow corner, no load), against 90 mV, and it is back within 1% 1.6 us after the edge at worst (rows line_step_up, line_step_down and line_step_recovery). PSRR at 100 kHz is at least 38.4 dB at VIN 2.5 and 3.6 V, 0 and 5 mA (row psrr_feedforward), and the undershoot of the 0.1 to 5 mA load step with 1 us edges is at most 80.8 mV, with PG high throughout. Faster load edges give a deeper undershoot.
 
 One large-signal case is still open. When VIN comes back from a dip in 1 us instead of 10 us, VOUT overshoots by up to 23.5% after the dip to 1.8 V at no load (tt), and by 19.6 to 21.8% after the dip to 1.6 V, against 5% (row dip_fast_return). The dip to 1.2 V and every dip at 5 mA except the 1.8 V one (12.9 to 14.9%) are met. The gate has to rise by about 0.5 V within a few hundred ns of VIN turning up, and the slew enhancement, which senses the mirror's current, acts only 100 to 150 ns after FB passes the reference. The design notes record three attempts, and the row stays on the pending list with its figure.
 

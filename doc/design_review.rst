@@ -100,7 +100,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
    * - R17
      - A shunt switch across C_f alone would short R_f to vss under hold and draw 4.6 uA from VREF through its 10 kOhm source, moving every threshold judged against vref_in by about 46 mV.
      - high
-     - A series hv PMOS, gated by hold with its well on vref_in, disconnects R_f while the shunt empties C_f, so vref_in carries no DC current in any state and no junction conducts from vref_in to VIN while VIN is low.
+     - A series hv PMOS, gated by hold with its well on vref_in, disconnects R_f while the shunt empties C_f, so vref_in carries no DC current under hold or in regulation and no junction conducts from vref_in to VIN while VIN is low.
      - Row vref_in_load (within 1 mV under hold and in regulation).
    * - R18
      - With VREF 30 us late, a VIN comparator reads "VIN good" and PG compares 0 V with 0 V, which leakage decides, so PG can float high for 25 us.

@@ -28,7 +28,7 @@ FB drives the pair device on the mirror's diode side, which is non-inverting to 
 | Pin | Type | Description |
 |---|---|---|
 | vin | supply | 2.2 to 3.6 V |
-| vref | analog input | 1.2 V reference, fed through 10 kOhm in every bench; draws no DC current in any state |
+| vref | analog input | 1.2 V reference, fed through 10 kOhm in every bench; draws no DC current under hold or in regulation |
 | vout | analog output | 1.8 V, 0 to 5 mA, 100 pF on chip |
 | pg | open drain | high (released) once VOUT is above about 92% of 1.8 V, low from VIN of about 1.2 V up otherwise; every bench pulls it up through 100 kOhm to 1.8 V with 10 pF |
 | vss | ground | ground and substrate |
